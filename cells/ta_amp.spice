@@ -1,0 +1,98 @@
+* ==============================================================================
+* ta_amp.spice  Tapered distributed amplifier, the hard IP top
+* ==============================================================================
+
+.include ../models/ta_inductors.spice
+.include ta_core.spice
+.include ta_pairs.spice
+.include ta_tails.spice
+.include ta_bias.spice
+.include ta_gate_net.spice
+.include ta_drain_net.spice
+
+.subckt ta_amp inp inn outp outn en vdd vss
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+xgate inp inn ginp ginn gendp gendn igcm vss ta_gate_net
+xcore g1p g1n g2p g2n g3p g3n d1p d1n d2p d2n d3p d3n igcm en vdd vss ta_core
+xdrain dinp dinn d1p d1n d2p d2n d3p d3n doutp doutn outp outn vdd vss ta_drain_net
+
+* ------------------------------------------------------------------------------
+* Gate lines, sections 850p, 425p, 212p
+* ------------------------------------------------------------------------------
+xlgp0 ginp g1p ta_line_inductor l=425p
+xlgp1 g1p g2p ta_line_inductor l=637p
+xlgp2 g2p g3p ta_line_inductor l=319p
+xlgp3 g3p gendp ta_line_inductor l=106p
+xlgn0 ginn g1n ta_line_inductor l=425p
+xlgn1 g1n g2n ta_line_inductor l=637p
+xlgn2 g2n g3n ta_line_inductor l=319p
+xlgn3 g3n gendn ta_line_inductor l=106p
+
+* ------------------------------------------------------------------------------
+* Drain lines, same sections
+* ------------------------------------------------------------------------------
+xldp0 dinp d1p ta_line_inductor l=425p
+xldp1 d1p d2p ta_line_inductor l=637p
+xldp2 d2p d3p ta_line_inductor l=319p
+xldp3 d3p doutp ta_line_inductor l=106p
+xldn0 dinn d1n ta_line_inductor l=425p
+xldn1 d1n d2n ta_line_inductor l=637p
+xldn2 d2n d3n ta_line_inductor l=319p
+xldn3 d3n doutn ta_line_inductor l=106p
+
+* chokes
+xchokep doutp vdd ta_choke
+xchoken doutn vdd ta_choke
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads inside the core, removed once it is extracted
+* ------------------------------------------------------------------------------
+xwcg1p g1p vss cparasitic c=10f
+xwcg1n g1n vss cparasitic c=10f
+xwcg2p g2p vss cparasitic c=10f
+xwcg2n g2n vss cparasitic c=10f
+xwcg3p g3p vss cparasitic c=10f
+xwcg3n g3n vss cparasitic c=10f
+xwcd1p d1p vss cparasitic c=10f
+xwcd1n d1n vss cparasitic c=10f
+xwcd2p d2p vss cparasitic c=10f
+xwcd2n d2n vss cparasitic c=10f
+xwcd3p d3p vss cparasitic c=10f
+xwcd3n d3n vss cparasitic c=10f
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads outside the core, kept after extraction
+* ------------------------------------------------------------------------------
+* line taps, 10 fF from inductor to core pin
+xwlg1p g1p vss cparasitic c=10f
+xwlg1n g1n vss cparasitic c=10f
+xwlg2p g2p vss cparasitic c=10f
+xwlg2n g2n vss cparasitic c=10f
+xwlg3p g3p vss cparasitic c=10f
+xwlg3n g3n vss cparasitic c=10f
+xwld1p d1p vss cparasitic c=10f
+xwld1n d1n vss cparasitic c=10f
+xwld2p d2p vss cparasitic c=10f
+xwld2n d2n vss cparasitic c=10f
+xwld3p d3p vss cparasitic c=10f
+xwld3n d3n vss cparasitic c=10f
+
+* line ends and terminations
+xwlginp ginp vss cparasitic c=15f
+xwlginn ginn vss cparasitic c=15f
+xwlgendp gendp vss cparasitic c=10f
+xwlgendn gendn vss cparasitic c=10f
+xwldinp dinp vss cparasitic c=10f
+xwldinn dinn vss cparasitic c=10f
+xwldoutp doutp vss cparasitic c=15f
+xwldoutn doutn vss cparasitic c=15f
+
+* coupling bottom plates, 6 fF/pF, and pad routing
+xwlinp inp vss cparasitic c=60f
+xwlinn inn vss cparasitic c=60f
+xwloutp outp vss cparasitic c=60f
+xwloutn outn vss cparasitic c=60f
+.ends ta_amp

@@ -1,0 +1,44 @@
+* ==============================================================================
+* ta_drain_net.spice  Reverse terminations, drain padding, output couplings
+* ==============================================================================
+
+.subckt ta_drain_net dinp dinn d1p d1n d2p d2n d3p d3n doutp doutn outp outn vdd vss
+
+* reverse terminations, 50 ohm
+xrdp dinp vdd vss rppd w=10u l=1.65u
+xrdn dinn vdd vss rppd w=10u l=1.65u
+
+* drain padding to the gate sections' delay
+* Each pair of pads meets at a midpoint that is a virtual ground for the
+* differential mode and returns through an rppd for the common mode. The
+* common mode then sees a lossy pad, which lifts its mu above 1 near 15 GHz,
+* while the differential mode sees plain capacitance.
+xpad1p d1p middle1 cap_cmim w=7u l=7u
+xpad1n d1n middle1 cap_cmim w=7u l=7u
+xpad2p d2p middle2 cap_cmim w=5u l=5u
+xpad2n d2n middle2 cap_cmim w=5u l=5u
+xpad3p d3p middle3 cap_cmim w=3.5u l=3.5u
+xpad3n d3n middle3 cap_cmim w=3.5u l=3.5u
+
+* common-mode dampers, 80, 160 and 320 ohm, each near 1/(2 w C) at 15 GHz
+xdamper1 middle1 vss vss rppd w=4u l=0.96u
+xdamper2 middle2 vss vss rppd w=4u l=2.19u
+xdamper3 middle3 vss vss rppd w=4u l=4.65u
+
+* output couplings, 10 pF
+xcoutp1 doutp outp cap_cmim w=57.7u l=57.7u
+xcoutp2 doutp outp cap_cmim w=57.7u l=57.7u
+xcoutn1 doutn outn cap_cmim w=57.7u l=57.7u
+xcoutn2 doutn outn cap_cmim w=57.7u l=57.7u
+
+* vdd decoupling, 40 pF damped by 4 ohm
+xdecouple1 vdd damp cap_cmim w=57.7u l=57.7u
+xdecouple2 vdd damp cap_cmim w=57.7u l=57.7u
+xdecouple3 vdd damp cap_cmim w=57.7u l=57.7u
+xdecouple4 vdd damp cap_cmim w=57.7u l=57.7u
+xdecouple5 vdd damp cap_cmim w=57.7u l=57.7u
+xdecouple6 vdd damp cap_cmim w=57.7u l=57.7u
+xdecouple7 vdd damp cap_cmim w=57.7u l=57.7u
+xdecouple8 vdd damp cap_cmim w=57.7u l=57.7u
+xdamp damp vss vss rppd w=80u l=1u
+.ends ta_drain_net

@@ -1,0 +1,305 @@
+# ==============================================================================
+# test_posts.py  Bench post-processing scripts run as subprocesses
+# ==============================================================================
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TONE = 6e9
+
+M = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / math.sqrt(2)
+
+
+# helpers
+def write_wrdata(path, scale_name, scale, columns):
+    names, table = [scale_name], [scale]
+    for name, values in columns.items():
+        if np.iscomplexobj(values):
+            names += [name, name]
+            table += [values.real, values.imag]
+        else:
+            names.append(name)
+            table.append(values)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in np.array(table).T]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(script, folder, *arguments, signoff=True):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if signoff:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, f"benches/{script}", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=300)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    parsed = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"unexpected line: {line!r}"
+        parsed[match[1]] = float(match[2])
+    return parsed
+
+
+def assert_failed(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def run_ngspice(deck, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# synthetic amplifier
+POLE = 20e9
+
+
+def sweep():
+    # 100 points a decade, stopping short of 40 GHz as an ngspice dec sweep does
+    return 10 ** (7 + np.arange(361) / 100)
+
+
+def write_amplifier(folder, gain, frequency=None, drop=None):
+    frequency = sweep() if frequency is None else frequency
+    smm = np.zeros((frequency.size, 4, 4), dtype=complex)
+    smm[:, 0, 0] = 0.2 * frequency / 40e9
+    smm[:, 0, 1] = 0.01
+    smm[:, 1, 0] = gain / (1 + 1j * frequency / POLE)
+    smm[:, 1, 1] = 0.1
+    smm[:, 1, 2] = 0.002
+    smm[:, 3, 0] = 0.001 * frequency / 6e9
+    smm[:, 2:, 2:] = [[0.5, 0.3], [0.3, 0.5]]
+    s = M.T @ smm @ M
+    columns = {f"s_{i}_{j}": s[:, i - 1, j - 1] for i in range(1, 5) for j in range(1, 5)}
+    columns.pop(drop, None)
+    write_wrdata(folder / "sparam.dat", "frequency", frequency, columns)
+    return smm
+
+
+def pole_db(frequency):
+    return -10 * math.log10(1 + (frequency / POLE) ** 2)
+
+
+def test_sparam_figures(tmp_path):
+    gain = 10 ** (12 / 20)
+    smm = write_amplifier(tmp_path, gain)
+    found = figures(run_post("sparam_post.py", tmp_path))
+    assert list(found) == ["s21_2g_db", "s21_6g_db", "ripple_db", "slope_db", "s11_max_db",
+                           "s22_max_db", "mu_min", "mu_min_ghz", "mu_cm_min", "scd21_6g_db",
+                           "gbw_ghz"]
+
+    s11, s12, s21, s22 = smm[:, 0, 0], smm[:, 0, 1], smm[:, 1, 0], smm[:, 1, 1]
+    mu_curve = (1 - abs(s11) ** 2) / (abs(s22 - s11.conj() * (s11 * s22 - s12 * s21))
+                                      + abs(s12 * s21))
+    corner = POLE * math.sqrt((1 + 0.01) * 10 ** 0.3 - 1)
+    expected = {
+        "s21_2g_db": 12 + pole_db(2e9),
+        "s21_6g_db": 12 + pole_db(6e9),
+        "ripple_db": pole_db(1e9) - pole_db(12e9),
+        "slope_db": pole_db(12e9) - pole_db(1e9),
+        "s11_max_db": 20 * math.log10(0.2 * 12 / 40),
+        "s22_max_db": -20.0,
+        "mu_min": mu_curve.min(),
+        "mu_min_ghz": sweep()[mu_curve.argmin()] / 1e9,
+        "mu_cm_min": 0.75 / 0.51,
+        "scd21_6g_db": -60.0,
+        "gbw_ghz": gain * 10 ** (pole_db(2e9) / 20) * corner / 1e9,
+    }
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=1e-4, abs=1e-3), name
+
+
+def test_sparam_just_alive(tmp_path):
+    write_amplifier(tmp_path, 10 ** ((0.5 - pole_db(2e9)) / 20))
+    found = figures(run_post("sparam_post.py", tmp_path))
+    assert found["s21_2g_db"] == pytest.approx(0.5, abs=1e-4)
+
+
+# dead mismatch sample
+def test_sparam_dead_sample(tmp_path):
+    write_amplifier(tmp_path, 10 ** ((-0.5 - pole_db(2e9)) / 20))
+    assert_failed(run_post("sparam_post.py", tmp_path), "dead amplifier")
+
+
+def test_sparam_dead_attenuator_from_ngspice(tmp_path):
+    run_ngspice(CASES / "attenuator_sp.sp", tmp_path)
+    assert_failed(run_post("sparam_post.py", tmp_path), "dead amplifier")
+
+
+# damaged or missing input
+def test_sparam_truncated(tmp_path):
+    write_amplifier(tmp_path, 4.0)
+    path = tmp_path / "sparam.dat"
+    path.write_text(path.read_text()[:-40] + "\n")
+    assert_failed(run_post("sparam_post.py", tmp_path), "truncated")
+
+
+def test_sparam_missing_vector(tmp_path):
+    write_amplifier(tmp_path, 4.0, drop="s_3_2")
+    assert_failed(run_post("sparam_post.py", tmp_path), "s_3_2")
+
+
+def test_sparam_short_sweep(tmp_path):
+    write_amplifier(tmp_path, 4.0, frequency=np.logspace(7, 10, 61))
+    assert_failed(run_post("sparam_post.py", tmp_path), "does not span")
+
+
+@pytest.mark.parametrize("script", ["sparam_post.py", "noise_post.py", "function_post.py",
+                                    "enable_post.py"])
+def test_signoff_dir_unset(tmp_path, script):
+    write_amplifier(tmp_path, 4.0)
+    assert_failed(run_post(script, tmp_path, signoff=False), "SIGNOFF_DIR is not set")
+
+
+@pytest.mark.parametrize("script", ["sparam_post.py", "noise_post.py", "function_post.py",
+                                    "enable_post.py"])
+def test_missing_file(tmp_path, script):
+    assert_failed(run_post(script, tmp_path), "cannot read")
+
+
+# noise figure
+def test_noise_figure_of_attenuator_from_ngspice(tmp_path):
+    deck = CASES / "attenuator_noise.sp"
+    loss_db = float(re.search(r"^\.param loss_db=(\S+)$", deck.read_text(), re.M)[1])
+    run_ngspice(deck, tmp_path)
+    assert figures(run_post("noise_post.py", tmp_path)) == {
+        "nf_6g_db": pytest.approx(loss_db, abs=1e-3)}
+    assert figures(run_post("noise_post.py", tmp_path, "--source-ohm", "50")) == {
+        "nf_6g_db": pytest.approx(loss_db + 10 * math.log10(2), abs=1e-3)}
+
+
+def test_noise_outside_sweep(tmp_path):
+    frequency = np.logspace(8, 9.5, 20)
+    write_wrdata(tmp_path / "noise.dat", "frequency", frequency,
+                 {"inoise_spectrum": np.full(20, 2e-9), "onoise_spectrum": np.full(20, 1e-9)})
+    assert_failed(run_post("noise_post.py", tmp_path), "outside")
+
+
+# function bench
+EDGE = 5.05e-9
+
+
+def uneven_time(stop, mean_step, seed=11):
+    generator = np.random.default_rng(seed)
+    steps = mean_step * generator.lognormal(0, 0.5, int(2 * stop / mean_step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def write_function(folder, supply_tau, output_tau, stop=40e-9, en_high=1.2, drop=None):
+    time = uneven_time(stop, 2e-12)
+    settled = np.maximum(time - EDGE, 0)
+    phase = 2 * math.pi * TONE * time
+    columns = {
+        "en": en_high * np.clip((time - 5e-9) / 100e-12, 0, 1),
+        "isupply": 1e-3 + 19e-3 * (1 - np.exp(-settled / supply_tau)) + 2e-3 * np.sin(phase),
+        "vsource": 0.2 * np.sin(phase),
+        "vout": 0.4 * (1 - np.exp(-settled / output_tau)) * np.sin(phase + 1.0),
+    }
+    columns.pop(drop, None)
+    write_wrdata(folder / "function.dat", "time", time, columns)
+
+
+@pytest.mark.parametrize("supply_tau, output_tau, gain_tolerance", [
+    (1e-9, 0.2e-9, 0.01), (0.2e-9, 0.8e-9, 0.05)])
+def test_function_turn_on_and_gain(tmp_path, supply_tau, output_tau, gain_tolerance):
+    write_function(tmp_path, supply_tau, output_tau)
+    supply_settles = supply_tau * math.log(19 / 0.4)
+    output_settles = output_tau * -math.log(1 - 10 ** (-0.2 / 20))
+    found = figures(run_post("function_post.py", tmp_path))
+    assert list(found) == ["turn_on_ns", "gain_db"]
+    assert found["turn_on_ns"] == pytest.approx(max(supply_settles, output_settles) * 1e9, abs=0.05)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(0.4 / 0.1), abs=gain_tolerance)
+
+
+def test_function_options(tmp_path):
+    write_function(tmp_path, 1e-9, 0.2e-9)
+    found = figures(run_post("function_post.py", tmp_path, "--tone-ghz", "6", "--window-ns", "20"))
+    assert found["gain_db"] == pytest.approx(12.041, abs=0.01)
+    assert_failed(run_post("function_post.py", tmp_path, "--window-ns", "40"), "too short")
+
+
+def test_function_run_too_short(tmp_path):
+    write_function(tmp_path, 1e-9, 0.2e-9, stop=17e-9)
+    assert_failed(run_post("function_post.py", tmp_path), "before turn-on")
+
+
+@pytest.mark.parametrize("en_high, message", [(0.0, "never rises"), (-1.0, "never rises")])
+def test_function_en_never_rises(tmp_path, en_high, message):
+    write_function(tmp_path, 1e-9, 0.2e-9, en_high=en_high)
+    assert_failed(run_post("function_post.py", tmp_path), message)
+
+
+def test_function_en_always_high(tmp_path):
+    time = uneven_time(40e-9, 2e-12)
+    write_wrdata(tmp_path / "function.dat", "time", time,
+                 {"en": np.full(time.size, 1.2), "isupply": np.full(time.size, 0.02),
+                  "vsource": 0.2 * np.sin(2 * math.pi * TONE * time),
+                  "vout": 0.4 * np.sin(2 * math.pi * TONE * time)})
+    assert_failed(run_post("function_post.py", tmp_path), "never rises")
+
+
+def test_function_missing_column(tmp_path):
+    write_function(tmp_path, 1e-9, 0.2e-9, drop="vsource")
+    assert_failed(run_post("function_post.py", tmp_path), "vsource")
+
+
+# enable bench
+def en_wave(time, rises, falls):
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / 50e-12, 0, 1)
+    for fall in falls:
+        level -= np.clip((time - fall) / 50e-12, 0, 1)
+    return 1.2 * level
+
+
+def write_enable(folder, rises=(10e-9, 80e-9, 100e-9), falls=(40e-9, 80.5e-9)):
+    # The supply steps 0.1 ns after each en ramp starts, 75 ps after the
+    # en crossing.
+    time = uneven_time(140e-9, 2e-12)
+    isupply = np.select(
+        [time < 10.1e-9, time < 40.1e-9, time < 80.1e-9, time < 80.6e-9, time < 100.1e-9],
+        [np.full(time.size, 50e-6), np.full(time.size, 20e-3),
+         2e-6 + 2e-6 * (time - 40e-9) / 40e-9 + 20e-3 * np.exp(-(time - 40.1e-9) / 1e-9),
+         np.full(time.size, 5e-3), np.full(time.size, 10e-6)],
+        1e-5 + (20e-3 - 1e-5) * (1 - np.exp(-(time - 100.1e-9) / 0.5e-9)))
+    write_wrdata(folder / "enable.dat", "time", time,
+                 {"en": en_wave(time, rises, falls), "isupply": isupply})
+
+
+def test_enable_turn_on_and_off_current(tmp_path):
+    write_enable(tmp_path)
+    found = figures(run_post("enable_post.py", tmp_path))
+    assert list(found) == ["turn_on_ns", "off_current_ua"]
+    assert found["turn_on_ns"] == pytest.approx(
+        0.075 + 0.5 * math.log((20e-3 - 1e-5) / 0.4e-3), abs=0.01)
+    assert found["off_current_ua"] == pytest.approx(2 + 2 * 36.025 / 40, abs=0.01)
+
+
+@pytest.mark.parametrize("rises, falls, message", [
+    ((10e-9,), (), "rising"),
+    ((10e-9,), (40e-9,), "not high"),
+    ((), (), "not high"),
+    ((1e-9, 8e-9, 100e-9), (7e-9, 8.5e-9), "longer than"),
+])
+def test_enable_edges_not_found(tmp_path, rises, falls, message):
+    write_enable(tmp_path, rises, falls)
+    assert_failed(run_post("enable_post.py", tmp_path), message)

@@ -1,0 +1,12 @@
+# Enable bench stalls at turn-off
+
+**Seen.** The enable bench stopped with "timestep too small" at the falling
+edge of en (105 ns), at the supply feed node, at tt.
+
+**Cause.** The pair devices use the kit's RF model with non-quasi-static
+charge. As the tails turn off within a nanosecond, ngspice rejects every step
+near the edge when the step limit is 50 ps. The same run with rfmode = 0, or
+with a 10 ps step limit, completes. A 1 ns enable edge alone did not help.
+
+**Fix.** The enable bench and the 100 ns ramp of the startup bench limit the
+step to 10 ps. The product netlist keeps rfmode = 1.
