@@ -1,13 +1,12 @@
 # ==============================================================================
 # enable_post.py  Enable turn-on time and off-state supply current
 # ==============================================================================
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from ta_measure import (DataError, crossings, read_wrdata, require,  # noqa: E402
+from ta_measure import (DataError, crossings, read_wrdata, report, require,  # noqa: E402
                         settle_time, signoff_file, window_mean)
 
 FINAL_S = 2e-9
@@ -59,19 +58,11 @@ def measure():
 
     figures = {"turn_on_ns": (settled - last_rise) * 1e9,
                "off_current_ua": off_current * 1e6}
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
-    if bad:
-        raise DataError(f"non-finite figures: {', '.join(bad)}")
     return figures
 
 
 def main():
-    try:
-        figures = measure()
-    except DataError as error:
-        sys.exit(f"enable_post: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report("enable_post", measure)
 
 
 if __name__ == "__main__":

@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from ta_measure import (DataError, amplitude, crossings, db, envelope,  # noqa: E402
-                        period_edges, read_wrdata, require, settle_time, signoff_file,
-                        window_mean)
+                        period_edges, read_wrdata, report, require, settle_time,
+                        signoff_file, window_mean)
 
 FINAL_S = 2e-9
 SUPPLY_TOLERANCE = 0.02
@@ -65,9 +65,6 @@ def measure(tone_hz, window_s):
     # source voltage.
     figures = {"turn_on_ns": (turned_on - edge) * 1e9,
                "gain_db": 20 * math.log10(output / (source / 2))}
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
-    if bad:
-        raise DataError(f"non-finite figures: {', '.join(bad)}")
     return figures
 
 
@@ -77,14 +74,9 @@ def main():
     parser.add_argument("--window-ns", type=float, default=10.0,
                         help="amplitude window length (default 10)")
     arguments = parser.parse_args()
-    try:
-        if arguments.tone_ghz <= 0 or arguments.window_ns <= 0:
-            raise DataError("tone frequency and window must be positive")
-        figures = measure(arguments.tone_ghz * 1e9, arguments.window_ns * 1e-9)
-    except DataError as error:
-        sys.exit(f"function_post: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    if arguments.tone_ghz <= 0 or arguments.window_ns <= 0:
+        sys.exit("function_post: tone frequency and window must be positive")
+    report("function_post", measure, arguments.tone_ghz * 1e9, arguments.window_ns * 1e-9)
 
 
 if __name__ == "__main__":

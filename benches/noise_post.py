@@ -2,14 +2,13 @@
 # noise_post.py  Noise figure of the differential amplifier
 # ==============================================================================
 import argparse
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from ta_measure import (DataError, noise_figure_at, read_wrdata, require,  # noqa: E402
-                        signoff_file)
+from ta_measure import (DataError, noise_figure_at, read_wrdata, report,  # noqa: E402
+                        require, signoff_file)
 
 
 def measure(source_ohm):
@@ -18,8 +17,6 @@ def measure(source_ohm):
     if inoise.dtype.kind == "c":
         raise DataError("inoise_spectrum is complex, expected a real density")
     nf_6g_db = noise_figure_at(frequency, inoise, source_ohm, 6e9)
-    if not math.isfinite(nf_6g_db):
-        raise DataError("non-finite noise figure")
     return {"nf_6g_db": nf_6g_db}
 
 
@@ -28,12 +25,7 @@ def main():
     parser.add_argument("--source-ohm", type=float, default=100.0,
                         help="total differential source resistance (default 100)")
     arguments = parser.parse_args()
-    try:
-        figures = measure(arguments.source_ohm)
-    except DataError as error:
-        sys.exit(f"noise_post: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report("noise_post", measure, arguments.source_ohm)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,14 @@
 # ==============================================================================
 # sparam_post.py  S-parameter figures of the differential amplifier
 # ==============================================================================
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from ta_measure import (DataError, band_max, db, gbw_ghz, mixed_mode, mu_min,  # noqa: E402
-                        read_wrdata, ripple, signoff_file, single_ended, slope,
-                        value_at)
+                        read_wrdata, report, ripple, signoff_file, single_ended,
+                        slope, value_at)
 
 SWEEP = (10e6, 40e9)
 BAND = (1e9, 12e9)
@@ -49,19 +48,11 @@ def measure():
         "scd21_6g_db": value_at(frequency, db(scd[:, 1, 0]), 6e9),
         "gbw_ghz": gbw_ghz(frequency, sdd[:, 1, 0]),
     }
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
-    if bad:
-        raise DataError(f"non-finite figures: {', '.join(bad)}")
     return figures
 
 
 def main():
-    try:
-        figures = measure()
-    except DataError as error:
-        sys.exit(f"sparam_post: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report("sparam_post", measure)
 
 
 if __name__ == "__main__":

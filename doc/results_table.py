@@ -28,16 +28,17 @@ def main(config="signoff/taper_amp.toml", values="build/signoff/taper_amp/spec/v
     limits = {spec["name"]: "min" if "min" in spec else "max" for spec in specs if spec["name"] in measured}
     worst = read_values(values, limits)
 
-    lines = ["| Row | Limit | Typical | Worst | Where | Unit |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Typical | Worst | Where | Unit | Status |", "|---|---|---|---|---|---|---|"]
     for spec in specs:
         bounds = " and ".join(f"{word} {spec[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in spec)
         bounds += " (stretch)" * spec.get("stretch", False)
         if spec["name"] not in measured:
-            lines.append(f"| {spec.get('about', spec['name'])} | {bounds} | not measured | | | {spec.get('unit', '')} |")
+            lines.append(f"| {spec.get('about', spec['name'])} | {bounds} | | | | {spec.get('unit', '')} | not measured |")
             continue
         where, value = worst[spec["name"]]
         shown = f"{typical[spec['name']]:.5g}" if spec['name'] in typical else ""
-        lines.append(f"| {spec.get('about', spec['name'])} | {bounds} | {shown} | {value:.5g} | {where} | {spec.get('unit', '')} |")
+        held = spec.get("min", value) <= value <= spec.get("max", value)
+        lines.append(f"| {spec.get('about', spec['name'])} | {bounds} | {shown} | {value:.5g} | {where} | {spec.get('unit', '')} | {'met' if held else 'missed'} |")
     print("\n".join(lines))
 
 

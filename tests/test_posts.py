@@ -162,14 +162,14 @@ def test_sparam_short_sweep(tmp_path):
 
 
 @pytest.mark.parametrize("script", ["sparam_post.py", "noise_post.py", "function_post.py",
-                                    "enable_post.py"])
+                                    "enable_post.py", "cm_pulse_post.py"])
 def test_signoff_dir_unset(tmp_path, script):
     write_amplifier(tmp_path, 4.0)
     assert_failed(run_post(script, tmp_path, signoff=False), "SIGNOFF_DIR is not set")
 
 
 @pytest.mark.parametrize("script", ["sparam_post.py", "noise_post.py", "function_post.py",
-                                    "enable_post.py"])
+                                    "enable_post.py", "cm_pulse_post.py"])
 def test_missing_file(tmp_path, script):
     assert_failed(run_post(script, tmp_path), "cannot read")
 
@@ -303,3 +303,18 @@ def test_enable_turn_on_and_off_current(tmp_path):
 def test_enable_edges_not_found(tmp_path, rises, falls, message):
     write_enable(tmp_path, rises, falls)
     assert_failed(run_post("enable_post.py", tmp_path), message)
+
+
+# cm_pulse_post.py
+def test_cm_pulse_ringing(tmp_path):
+    time = np.linspace(0, 6e-9, 6001)
+    late = np.clip(time - 1e-9, 0, None)
+    ringing = np.where(time >= 1e-9, -0.04 * np.exp(-late * 2e9 * np.log(1 / 0.2)) * np.sin(2 * np.pi * 1e9 * late), 0)
+    write_wrdata(tmp_path / "cm_pulse.dat", "time", time, {"vcm": ringing})
+    assert figures(run_post("cm_pulse_post.py", tmp_path))["cm_ring_ratio"] == pytest.approx(0.2, rel=0.02)
+
+
+def test_cm_pulse_no_response(tmp_path):
+    time = np.linspace(0, 6e-9, 6001)
+    write_wrdata(tmp_path / "cm_pulse.dat", "time", time, {"vcm": np.zeros_like(time)})
+    assert_failed(run_post("cm_pulse_post.py", tmp_path), "no response")
