@@ -13,7 +13,8 @@ The plan was reviewed before design work by reviewers who had no part in it,
 who worked concrete cases through headroom, range, stability, start-up and run
 time. A second reading of the plan added R10 and R11. The table below gives each
 finding with its failing case, severity, the fix taken and the run that covers
-it. Figures are from the schematic with estimated wire loads.
+it. Figures are from the schematic with estimated wire loads, in the run
+`signoff run signoff/taper_amp.toml` and the crossings of `make crossings`.
 
 .. list-table::
    :header-rows: 1

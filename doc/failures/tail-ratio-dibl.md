@@ -10,5 +10,6 @@ whole pair unit as the copy cut nothing: the remaining 10 mV is DIBL, because th
 copy's drain sits on the tail gate, about 0.4 V below the pairs' drains.
 
 **Fix.** The copy is ten fingers of 2.16 um (8% wider than a pair unit), which
-lowers its Vgs by the DIBL step. The error is now 0.5% to 2.3% over the five
-corners and 3.0% at the slow, hot, low-resistor crossing.
+lowers its Vgs by the DIBL step. The error is now 0.5% to 1.6% over the five
+corners (run `signoff run signoff/taper_amp.toml`) and 3.0% at the slow, hot,
+low-resistor crossing (`make crossings`), both on the schematic.

@@ -7,4 +7,5 @@ minutes at tt.
 about 0.05 ps. The default trapezoidal method with the default tolerance runs
 the same 20 ns in 19 s.
 
-**Fix.** No global options. The function bench takes 2 to 4 minutes a corner.
+**Fix.** No global options. The function bench takes 2 to 4 minutes a corner
+in `signoff run signoff/taper_amp.toml`.
