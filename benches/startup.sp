@@ -57,13 +57,13 @@ meas tran ramp_midpoint_v find v(supply) at=50u
 let tail = @n.xdut.xcore.xtails.xtail3.nsg13_lv_nmos[ids]
 let last = length(tail) - 1
 let slow_error = 100 * abs(tail[last] / op1.started - 1)
-let bias_error_pct = tran1.fast_error
-if slow_error gt tran1.fast_error
+let fast_error = tran1.fast_error
+let bias_error_pct = fast_error
+if slow_error gt fast_error
   let bias_error_pct = slow_error
 end
 let branch = abs(@n.xdut.xcore.xbias.xinject.nsg13_lv_nmos[ids]) + abs(@n.xdut.xcore.xbias.xpullup.nsg13_lv_pmos[ids])
 let startup_branch_pct = 100 * branch[last] / @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[ids][last]
-let fast_error = tran1.fast_error
 print fast_error slow_error bias_error_pct startup_branch_pct
 
 * power, once the bias is on

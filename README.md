@@ -12,7 +12,8 @@ differential gain, flat within 1.5 dB from 1 to 12 GHz, from a 1.2 V supply.
 ## 1. Block diagram
 
 The p side is drawn. The n side mirrors it, and the tails and the reference are
-shared.
+shared. Tail currents are the typical values of the bias bench in the run of
+section 2, on the schematic.
 
 ```
 inp -|Cin 10p|- Lg1/2 -+- (Lg1+Lg2)/2 -+- (Lg2+Lg3)/2 -+- Lg3/2 - Rg 50 - vgcm (replica, 20 pF)

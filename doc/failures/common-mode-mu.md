@@ -1,7 +1,8 @@
 # Common-mode mu below 1 near 15 GHz
 
-**Seen.** The first sparam runs gave mu of the common-mode two-port of 0.87 to
-0.95 between 14 and 16 GHz at every corner, while the differential mu held.
+**Seen.** The first sparam runs (`signoff run signoff/taper_amp.toml`,
+schematic) gave mu of the common-mode two-port of 0.87 to 0.95 between 14 and
+16 GHz at every corner, while the differential mu held.
 
 **Cause.** The tails run near-linear (about 8 ohm at stage 1), so the pairs are
 almost pseudo-differential. The common-mode gain is close to the differential

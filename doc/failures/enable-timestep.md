@@ -1,7 +1,10 @@
 # Enable bench stalls at turn-off
 
 **Seen.** The enable bench stopped with "timestep too small" at the falling
-edge of en (105 ns), at the supply feed node, at tt.
+edge of en (105 ns), at the supply feed node, at tt (`signoff sim
+signoff/taper_amp.toml enable --corner tt`, schematic). The startup bench, with
+a 100 ns step limit, stopped the same way at the end of its 100 ns ramp at two
+crossings (ss_hot_res_bcs and ff_cold_res_wcs, `make crossings`).
 
 **Cause.** The pair devices use the kit's RF model with non-quasi-static
 charge. As the tails turn off within a nanosecond, ngspice rejects every step
@@ -9,4 +12,6 @@ near the edge when the step limit is 50 ps. The same run with rfmode = 0, or
 with a 10 ps step limit, completes. A 1 ns enable edge alone did not help.
 
 **Fix.** The enable bench and the 100 ns ramp of the startup bench limit the
-step to 10 ps. The product netlist keeps rfmode = 1.
+step to 10 ps, and the startup bench runs its 100 us ramp as a second
+transient with the same supply source re-shaped. The product netlist keeps
+rfmode = 1.

@@ -1,7 +1,8 @@
 # Start-up branch current above 1% of the reference
 
 **Seen.** After start, the start-up circuit drew 1.14% of the reference
-current at tt (startup bench, schematic).
+current at tt (`signoff sim signoff/taper_amp.toml startup --corner tt`,
+schematic).
 
 **Cause.** The weak pull-up of the start-up inverter (0.3/4 um) stays on while
 the sense device holds the kick node low.

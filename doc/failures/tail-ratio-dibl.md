@@ -1,7 +1,8 @@
 # Tail ratio error from the mirror input copy
 
-**Seen.** The first bias run at tt gave each tail 4.6% above its ratio to the
-mirror input (bias bench, schematic).
+**Seen.** The first bias run at tt (`signoff sim signoff/taper_amp.toml bias
+--corner tt`, schematic) gave each tail 4.6% above its ratio to the mirror
+input.
 
 **Cause.** The input copy ran 10 mV higher in Vgs than the pair devices, so the
 mirror input sat 10 mV lower in Vds than the tails. The tails work in their
