@@ -2,23 +2,37 @@
 # Makefile  Simulation and sign-off of the distributed amplifier
 # ==============================================================================
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim check test signoff pending crossings clean
+# The bench posts run as python3, which must be the environment's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: sim check test layout signoff pending crossings clean
 
 # typical corner, while designing
-sim:
+sim: $(PYTHON)
 	signoff sim signoff/taper_amp.toml sparam function --corner tt --samples 0
 
 # tests, then sign-off on every configuration
 check: test signoff pending
 
-test:
+# Python environment from requirements.txt
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $(PYTHON)
+
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# core layout from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ta_core.py
+
+signoff: $(PYTHON) layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
@@ -27,9 +41,12 @@ signoff:
 	exit $$status
 
 # corner crossings, outside CI
-crossings:
-	signoff sim crossings/taper_amp_crossings.toml bias sparam noise function enable startup --samples 0 \
-	  --corner ss_hot_res_bcs,ff_hot_low_supply,ss_cold_high_supply,tt_passives_wcs,tt_passives_bcs,ff_cold_res_wcs
+CROSSINGS := ss_hot_res_bcs,ff_hot_low_supply,ss_cold_high_supply,tt_passives_wcs,tt_passives_bcs,ff_cold_res_wcs
+
+crossings: $(PYTHON)
+	signoff sim crossings/taper_amp_crossings.toml bias --schematic --samples 0 --corner $(CROSSINGS)
+	signoff sim crossings/taper_amp_crossings.toml sparam noise function enable startup startup_enable \
+	  --samples 0 --corner $(CROSSINGS)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -21,6 +21,9 @@ rloadn outn 0 50
 
 xdut inp inn outp outn en vdd 0 ta_amp
 
+* reference forced on, the state after start
+.nodeset v(xdut.xcore.xbias.nb)=0.65 v(xdut.xcore.xbias.pb)={vdd-0.55}
+
 .control
 op
 
@@ -36,7 +39,7 @@ if 1000 * tail3 lt tail_margin_mv
   let tail_margin_mv = 1000 * tail3
 end
 let feed_margin_mv = 1000 * (abs(@n.xdut.xcore.xbias.xfeed1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xbias.xfeed1.nsg13_lv_pmos[vdss]))
-let pair1_margin_mv = 1000 * (abs(@n.xdut.xcore.xpair1.xa1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xpair1.xa1.nsg13_lv_nmos[vdss]))
+let pair1_margin_mv = 1000 * (abs(@n.xdut.xcore.xpair1.xa1.xf1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xpair1.xa1.xf1.nsg13_lv_nmos[vdss]))
 
 * tail currents against the mirror input
 let input = @n.xdut.xcore.xtails.xinput.nsg13_lv_nmos[ids]
@@ -52,6 +55,15 @@ let reference_ua = 1e6 * @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[ids]
 let replica_ma = 1000 * @n.xdut.xcore.xbias.xfeed1.nsg13_lv_pmos[ids] * 5
 print tail_margin_mv feed_margin_mv pair1_margin_mv
 print tail1_error_pct tail2_error_pct tail3_error_pct
+let rs_ohm = v(xdut.xcore.xbias.source) / @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[ids]
+let gm_rs = @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[gm] * rs_ohm
+let rz_ohm = v(xdut.xgate.level) / replica_ma * 1000
+print gm_rs rs_ohm rz_ohm
+
+* start-up branch after start, against the reference
+let branch = abs(@n.xdut.xcore.xbias.xinject.nsg13_lv_nmos[ids]) + abs(@n.xdut.xcore.xbias.xpullup.nsg13_lv_pmos[ids])
+let startup_branch_pct = 100 * branch / @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[ids]
+print startup_branch_pct
 print vgcm supply_ma tail1_ma drain1 source1 reference_ua replica_ma
 .endc
 .end

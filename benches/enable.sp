@@ -10,8 +10,8 @@ rfeed supply feed 0.5
 lfeed feed vdd 1n
 
 * enable sequence, 100 ps edges, from a 50 ohm driver
-ven enable 0 pwl(0 0 5n 0 5.1n {vdd} 105n {vdd} 105.1n 0 165n 0 165.1n {vdd} 167n {vdd} 167.1n 0
-+ 200n 0 200.1n {vdd})
+ven enable 0 pwl(0 0 5n 0 5.1n {vdd} 75n {vdd} 75.1n 0 135n 0 135.1n {vdd} 137n {vdd} 137.1n 0
++ 157n 0 157.1n {vdd})
 rdriver enable en 50
 
 * source and load, 50 ohm a side
@@ -26,9 +26,9 @@ xdut inp inn outp outn en vdd 0 ta_amp
 .control
 set wr_singlescale
 set wr_vecnames
-* A 10 ps step limit: with 50 ps the pairs' non-quasi-static charges stall
+* A 20 ps step limit: with 50 ps the pairs' non-quasi-static charges stall
 * ngspice (timestep too small) as the tails turn off.
-tran 10p 330n 0 10p
+tran 20p 267n 0 20p
 let en = v(en)
 let isupply = -i(vsupply)
 wrdata enable.dat en isupply

@@ -12,6 +12,7 @@ from ta_measure import (DataError, band_max, db, gbw_ghz, mixed_mode, mu_min,  #
 
 SWEEP = (10e6, 40e9)
 BAND = (1e9, 12e9)
+MU_BAND = (0.5e9, 40e9)
 MIN_ROWS = 20
 
 
@@ -35,6 +36,12 @@ def measure():
                         f"dead amplifier, no figures")
 
     mu_dd, mu_dd_hz = mu_min(frequency, sdd)
+
+    # mu where the amplifier has gain
+    # Below 0.5 GHz the reflective couplings hold mu at its lossless limit,
+    # which hides the margin above. The last point of the sweep, checked
+    # above to reach 40 GHz, closes the band.
+    above = (MU_BAND[0], min(MU_BAND[1], frequency[-1]))
     figures = {
         "s21_2g_db": s21_2g_db,
         "s21_6g_db": value_at(frequency, gain_db, 6e9),
@@ -45,6 +52,8 @@ def measure():
         "mu_min": mu_dd,
         "mu_min_ghz": mu_dd_hz / 1e9,
         "mu_cm_min": mu_min(frequency, scc)[0],
+        "mu_min_above_0g5": mu_min(frequency, sdd, *above)[0],
+        "mu_cm_min_above_0g5": mu_min(frequency, scc, *above)[0],
         "scd21_6g_db": value_at(frequency, db(scd[:, 1, 0]), 6e9),
         "gbw_ghz": gbw_ghz(frequency, sdd[:, 1, 0]),
     }

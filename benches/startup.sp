@@ -24,29 +24,35 @@ xdut inp inn outp outn en vdd 0 ta_amp
 .nodeset v(xdut.xcore.xbias.nb)=0.65 v(xdut.xcore.xbias.pb)={vdd-0.55}
 
 .save i(vsupply) v(supply) v(xdut.xcore.xbias.source)
-+ @n.xdut.xcore.xtails.xtail3.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[gm]
-+ @n.xdut.xcore.xbias.xinject.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xpullup.nsg13_lv_pmos[ids]
++ v(xdut.d2p) v(xdut.d3p) v(xdut.doutp) v(xdut.d2n) v(xdut.d3n) v(xdut.doutn)
 .control
 op
 
-* forced reference near its design point
-* The constant-gm loop holds gm times rs, not the current, which moves from
-* 0.65 to 1.55 times typical over the corners. gm1 rs is 0.87 at typical.
-let started = @n.xdut.xcore.xtails.xtail3.nsg13_lv_nmos[ids]
+* stage 3 tail current, from the drain line
+* The core's devices are renumbered once it is extracted, so the tail current
+* is taken from the drops on the line sections either side of the stage 3 taps.
+let inner = @r.xdut.xldp2.rseries[resistance]
+let outer = @r.xdut.xldp3.rseries[resistance]
+let started = (v(xdut.d2p) - v(xdut.d3p)) / inner + (v(xdut.doutp) - v(xdut.d3p)) / outer
++ + (v(xdut.d2n) - v(xdut.d3n)) / inner + (v(xdut.doutn) - v(xdut.d3n)) / outer
 let supply = v(supply)
-let rs = v(xdut.xcore.xbias.source) / @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[ids]
-let gmrs = @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[gm] * rs
-print started gmrs
-if abs(gmrs / 0.87 - 1) gt 0.3
+
+* forced reference near its design point
+* The constant-gm loop holds gm times rs near 1.1, so the drop on rs is the
+* reference's overdrive less that of the K = 8 device: 0.14 V (ss_cold) to
+* 0.25 V (ff_hot). A drop outside 0.1 to 0.35 V is another state.
+let rs_drop = v(xdut.xcore.xbias.source)
+print started rs_drop
+if rs_drop lt 0.1 or rs_drop gt 0.35
   echo "forced operating point is not the design point: no figures"
 else
 
 * 100 ns ramp
-* A 10 ps step limit, since the pairs' non-quasi-static charges stall
+* A 20 ps step limit, since the pairs' non-quasi-static charges stall
 * ngspice at the ramp's end with longer steps.
-tran 10p 600n 0 10p
-let tail = @n.xdut.xcore.xtails.xtail3.nsg13_lv_nmos[ids]
+tran 20p 400n 0 20p
+let tail = (v(xdut.d2p) - v(xdut.d3p)) / op1.inner + (v(xdut.doutp) - v(xdut.d3p)) / op1.outer
++ + (v(xdut.d2n) - v(xdut.d3n)) / op1.inner + (v(xdut.doutn) - v(xdut.d3n)) / op1.outer
 let last = length(tail) - 1
 let fast_error = 100 * abs(tail[last] / op1.started - 1)
 
@@ -54,7 +60,8 @@ let fast_error = 100 * abs(tail[last] / op1.started - 1)
 alter @vsupply[pwl] = [ 0 0 100u $&op1.supply ]
 tran 1n 140u 0 20n
 meas tran ramp_midpoint_v find v(supply) at=50u
-let tail = @n.xdut.xcore.xtails.xtail3.nsg13_lv_nmos[ids]
+let tail = (v(xdut.d2p) - v(xdut.d3p)) / op1.inner + (v(xdut.doutp) - v(xdut.d3p)) / op1.outer
++ + (v(xdut.d2n) - v(xdut.d3n)) / op1.inner + (v(xdut.doutn) - v(xdut.d3n)) / op1.outer
 let last = length(tail) - 1
 let slow_error = 100 * abs(tail[last] / op1.started - 1)
 let fast_error = tran1.fast_error
@@ -62,9 +69,7 @@ let bias_error_pct = fast_error
 if slow_error gt fast_error
   let bias_error_pct = slow_error
 end
-let branch = abs(@n.xdut.xcore.xbias.xinject.nsg13_lv_nmos[ids]) + abs(@n.xdut.xcore.xbias.xpullup.nsg13_lv_pmos[ids])
-let startup_branch_pct = 100 * branch[last] / @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[ids][last]
-print fast_error slow_error bias_error_pct startup_branch_pct
+print fast_error slow_error bias_error_pct
 
 * power, once the bias is on
 if bias_error_pct lt 30

@@ -4,20 +4,27 @@
 
 .subckt ta_bias bias igcm en vdd vss
 
-* beta multiplier, K = 4
+* beta multiplier, K = 8
 * The NMOS are two-finger copies of the pair device at the pairs' density, so
 * the reference holds the pairs' gm, not a long-channel gm, to 1/rs.
-xref1 nb nb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+* K = 8 rather than 4 sets gm rs near 1.1 at tt, for 0.4 dB more gain at
+* the slow, hot corners, within the power budget.
+xref1  nb nb vss    vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xref2a pb nb source vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xref2b pb nb source vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xref2c pb nb source vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xref2d pb nb source vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
-* 473 ohm, for 0.27 mA and 67 uA/um at tt
-xrs source vss vss rppd w=1u l=1.55u
+xref2e pb nb source vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xref2f pb nb source vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xref2g pb nb source vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xref2h pb nb source vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+* 600 ohm, for 0.30 mA and 76 uA/um at tt
+xrs source vss vss rppd w=1u l=2.0u
 
-* PMOS mirror, 0.27 mA a unit
-* 48 um at L = 0.5 um, 5.6 uA/um. The replica feed leaves saturation at
-* 1.08 V but still delivers 1 mA with 0.18 V across it at ss_hot.
+* PMOS mirror, 0.30 mA a unit
+* 48 um at L = 0.5 um, 6.3 uA/um. The replica feed works below the model's
+* Vdsat, because vgcm sits only 0.12 to 0.2 V under vdd to give the tails
+* headroom. It still delivers 0.7 to 1.6 mA over the corners.
 xmirror1 pb pb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
 xmirror2 nb pb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
 

@@ -4,9 +4,11 @@
 
 .subckt ta_drain_net dinp dinn d1p d1n d2p d2n d3p d3n doutp doutn outp outn vdd vss
 
-* reverse terminations, 50 ohm
-xrdp dinp vdd vss rppd w=10u l=1.65u
-xrdn dinn vdd vss rppd w=10u l=1.65u
+* reverse terminations, 56 ohm
+* Above the line's 50 ohm, so less of the backward wave is lost, for 0.3 dB
+* more low-band gain. The band's tilt is taken back in the gate sections.
+xrdp dinp vdd vss rppd w=10u l=1.85u
+xrdn dinn vdd vss rppd w=10u l=1.85u
 
 * drain padding to the gate sections' delay
 * Each pair of pads meets at a midpoint that is a virtual ground for the

@@ -18,7 +18,9 @@ xrgn gendn igcm vss rppd w=10u l=1.65u
 * One pair unit at the pairs' density: vgcm is one pair Vgs above the
 * drop on rz, which is the tails' drain voltage.
 xreplica igcm igcm level vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-xrz level vss vss rppd w=4u l=2.0u
+* 280 ohm, 0.3 V at 1.1 mA, which lifts vgcm and with it the tails'
+* drains. Less leaves the common mode unstable with 0.3 nH in vss at ss_hot.
+xrz level vss vss rppd w=4u l=4.0u
 
 * vgcm decoupling, 20 pF
 xdecouple1 igcm vss cap_cmim w=57.7u l=57.7u

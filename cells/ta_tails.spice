@@ -13,15 +13,24 @@
 * raise its Vgs by 10 mV, which the tails' near-linear region turns into 4%.
 xcopy bias vgcm input vss sg13_lv_nmos w=21.6u l=0.13u ng=10 rfmode=1
 * five fingers of the tail unit, 1/4 of stage 3
-xinput input bias vss vss sg13_lv_nmos w=36u l=0.3u ng=5
+xinput input bias vss vss sg13_lv_nmos w=25u l=0.13u ng=5
 
-* tails, 144 um unit in 7.2 um fingers, 38 uA/um at 0.17 V
-* L = 0.3 um gives more current at 0.6 V than 0.13 um (reverse short-channel effect)
-xtail3 s3 bias vss vss sg13_lv_nmos w=144u l=0.3u ng=20
-xtail2a s2 bias vss vss sg13_lv_nmos w=144u l=0.3u ng=20
-xtail2b s2 bias vss vss sg13_lv_nmos w=144u l=0.3u ng=20
-xtail1a s1 bias vss vss sg13_lv_nmos w=144u l=0.3u ng=20
-xtail1b s1 bias vss vss sg13_lv_nmos w=144u l=0.3u ng=20
-xtail1c s1 bias vss vss sg13_lv_nmos w=144u l=0.3u ng=20
-xtail1d s1 bias vss vss sg13_lv_nmos w=144u l=0.3u ng=20
+* tails, 100 um unit in 5 um fingers, 61 uA/um at tt
+* L = 0.13 um and no wider, because the common mode sees each tail's drain
+* capacitance. At L = 0.3 um the channel charge of a near-linear tail loads the
+* common source with 2 pF, and with 0.3 nH in vss the common-mode mu of
+* stage 1 falls to 0.4 near 14 GHz.
+xtail3  s3 bias vss vss sg13_lv_nmos w=100u l=0.13u ng=20
+xtail2a s2 bias vss vss sg13_lv_nmos w=100u l=0.13u ng=20
+xtail2b s2 bias vss vss sg13_lv_nmos w=100u l=0.13u ng=20
+xtail1a s1 bias vss vss sg13_lv_nmos w=100u l=0.13u ng=20
+xtail1b s1 bias vss vss sg13_lv_nmos w=100u l=0.13u ng=20
+xtail1c s1 bias vss vss sg13_lv_nmos w=100u l=0.13u ng=20
+xtail1d s1 bias vss vss sg13_lv_nmos w=100u l=0.13u ng=20
+
+* tail gate decoupling, 5 pF
+* Holds the tail gates still under a common-mode step, so the tails act as
+* current sources and the common mode is rejected. Without it the copy loop
+* lets the gates follow the sources through Cgd.
+xdecouple bias vss cap_cmim w=57.7u l=57.7u
 .ends ta_tails

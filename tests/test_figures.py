@@ -95,3 +95,20 @@ def test_mu_min_and_where():
     s = np.concatenate([two_port(0.0, 0.1, 5.0, 0.0), two_port(0.5j, 0.1, 2.0, 0.2),
                         two_port(0.0, 0.1, 8.0, 0.0), two_port(0.0, 0.1, 2.0, 0.0)])
     assert mu_min(frequency, s) == pytest.approx((1.25, 3e9))
+
+
+@pytest.mark.parametrize("gains, worst", [((4.5, 5.0), 10e9), ((5.0, 4.5), 2e9)])
+def test_mu_min_above_half_gigahertz(gains, worst):
+    # mu = 1 / (0.1 S21): 1.05 below 0.5 GHz, 2.0 at the worst point above
+    frequency = np.array([0.1e9, 0.2e9, 0.6e9, 2e9, 10e9, 40e9])
+    s = np.concatenate([two_port(0.0, 0.1, gain, 0.0) for gain in (9.5, 9.5, 4.0, *gains, 2.0)])
+    assert mu_min(frequency, s) == pytest.approx((1 / 0.95, 0.1e9))
+    assert mu_min(frequency, s, 0.5e9, 40e9) == pytest.approx((2.0, worst))
+
+
+@pytest.mark.parametrize("start, stop", [(1e9, 40e9), (10e6, 30e9)])
+def test_mu_min_band_outside_sweep_fails(start, stop):
+    frequency = np.logspace(np.log10(start), np.log10(stop), 50)
+    s = np.repeat(two_port(0.0, 0.1, 4.0, 0.0), frequency.size, axis=0)
+    with pytest.raises(DataError, match="outside"):
+        mu_min(frequency, s, 0.5e9, 40e9)

@@ -76,6 +76,13 @@ def sweep():
     return 10 ** (7 + np.arange(361) / 100)
 
 
+def write_mixed_mode(folder, frequency, smm, drop=None):
+    s = M.T @ smm @ M
+    columns = {f"s_{i}_{j}": s[:, i - 1, j - 1] for i in range(1, 5) for j in range(1, 5)}
+    columns.pop(drop, None)
+    write_wrdata(folder / "sparam.dat", "frequency", frequency, columns)
+
+
 def write_amplifier(folder, gain, frequency=None, drop=None):
     frequency = sweep() if frequency is None else frequency
     smm = np.zeros((frequency.size, 4, 4), dtype=complex)
@@ -86,11 +93,27 @@ def write_amplifier(folder, gain, frequency=None, drop=None):
     smm[:, 1, 2] = 0.002
     smm[:, 3, 0] = 0.001 * frequency / 6e9
     smm[:, 2:, 2:] = [[0.5, 0.3], [0.3, 0.5]]
-    s = M.T @ smm @ M
-    columns = {f"s_{i}_{j}": s[:, i - 1, j - 1] for i in range(1, 5) for j in range(1, 5)}
-    columns.pop(drop, None)
-    write_wrdata(folder / "sparam.dat", "frequency", frequency, columns)
+    write_mixed_mode(folder, frequency, smm, drop)
     return smm
+
+
+def matched_mu(frequency, low, high, dips):
+    # mu of a matched two-port is 1 / |S12 S21|: low below 0.4 GHz, high
+    # above, and each dip at the sweep point nearest its frequency
+    curve = np.where(frequency < 0.4e9, low, high)
+    for at, value in dips:
+        curve[np.argmin(abs(np.log(frequency / at)))] = value
+    return curve
+
+
+def write_known_mu(folder, frequency):
+    smm = np.zeros((frequency.size, 4, 4), dtype=complex)
+    smm[:, 1, 0] = 4 / (1 + 1j * frequency / POLE)
+    smm[:, 0, 1] = 1 / (smm[:, 1, 0] * matched_mu(frequency, 1.0003, 2.0,
+                                                   [(2e9, 1.4), (25e9, 1.25)]))
+    smm[:, 3, 2] = 0.5
+    smm[:, 2, 3] = 1 / (0.5 * matched_mu(frequency, 1.0004, 1.8, [(3e9, 1.1), (30e9, 1.3)]))
+    write_mixed_mode(folder, frequency, smm)
 
 
 def pole_db(frequency):
@@ -102,13 +125,15 @@ def test_sparam_figures(tmp_path):
     smm = write_amplifier(tmp_path, gain)
     found = figures(run_post("sparam_post.py", tmp_path))
     assert list(found) == ["s21_2g_db", "s21_6g_db", "ripple_db", "slope_db", "s11_max_db",
-                           "s22_max_db", "mu_min", "mu_min_ghz", "mu_cm_min", "scd21_6g_db",
-                           "gbw_ghz"]
+                           "s22_max_db", "mu_min", "mu_min_ghz", "mu_cm_min", "mu_min_above_0g5",
+                           "mu_cm_min_above_0g5", "scd21_6g_db", "gbw_ghz"]
 
     s11, s12, s21, s22 = smm[:, 0, 0], smm[:, 0, 1], smm[:, 1, 0], smm[:, 1, 1]
     mu_curve = (1 - abs(s11) ** 2) / (abs(s22 - s11.conj() * (s11 * s22 - s12 * s21))
                                       + abs(s12 * s21))
     corner = POLE * math.sqrt((1 + 0.01) * 10 ** 0.3 - 1)
+    above = sweep() > 0.5e9
+    at_edge = np.interp(math.log10(0.5e9), np.log10(sweep()), mu_curve)
     expected = {
         "s21_2g_db": 12 + pole_db(2e9),
         "s21_6g_db": 12 + pole_db(6e9),
@@ -119,11 +144,30 @@ def test_sparam_figures(tmp_path):
         "mu_min": mu_curve.min(),
         "mu_min_ghz": sweep()[mu_curve.argmin()] / 1e9,
         "mu_cm_min": 0.75 / 0.51,
+        "mu_min_above_0g5": min(mu_curve[above].min(), at_edge),
+        "mu_cm_min_above_0g5": 0.75 / 0.51,
         "scd21_6g_db": -60.0,
         "gbw_ghz": gain * 10 ** (pole_db(2e9) / 20) * corner / 1e9,
     }
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=1e-4, abs=1e-3), name
+
+
+def test_sparam_mu_above_half_gigahertz(tmp_path):
+    write_known_mu(tmp_path, sweep())
+    found = figures(run_post("sparam_post.py", tmp_path))
+    assert found["mu_min"] == pytest.approx(1.0003, abs=1e-6)
+    assert found["mu_min_ghz"] < 0.4
+    assert found["mu_cm_min"] == pytest.approx(1.0004, abs=1e-6)
+    assert found["mu_min_above_0g5"] == pytest.approx(1.25, abs=1e-6)
+    assert found["mu_cm_min_above_0g5"] == pytest.approx(1.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(1e9, 40e9), (10e6, 30e9)])
+def test_sparam_mu_band_outside_sweep(tmp_path, start, stop):
+    frequency = np.logspace(math.log10(start), math.log10(stop), 201)
+    write_known_mu(tmp_path, frequency)
+    assert_failed(run_post("sparam_post.py", tmp_path), "does not span")
 
 
 def test_sparam_just_alive(tmp_path):
@@ -162,14 +206,16 @@ def test_sparam_short_sweep(tmp_path):
 
 
 @pytest.mark.parametrize("script", ["sparam_post.py", "noise_post.py", "function_post.py",
-                                    "enable_post.py", "cm_pulse_post.py"])
+                                    "enable_post.py", "cm_pulse_post.py",
+                                    "startup_enable_post.py"])
 def test_signoff_dir_unset(tmp_path, script):
     write_amplifier(tmp_path, 4.0)
     assert_failed(run_post(script, tmp_path, signoff=False), "SIGNOFF_DIR is not set")
 
 
 @pytest.mark.parametrize("script", ["sparam_post.py", "noise_post.py", "function_post.py",
-                                    "enable_post.py", "cm_pulse_post.py"])
+                                    "enable_post.py", "cm_pulse_post.py",
+                                    "startup_enable_post.py"])
 def test_missing_file(tmp_path, script):
     assert_failed(run_post(script, tmp_path), "cannot read")
 
@@ -314,7 +360,114 @@ def test_cm_pulse_ringing(tmp_path):
     assert figures(run_post("cm_pulse_post.py", tmp_path))["cm_ring_ratio"] == pytest.approx(0.2, rel=0.02)
 
 
+def test_cm_pulse_precursor(tmp_path):
+    # a 2.7 mV half sine of 60 ps while the pulse is on, then ringing whose
+    # first lobe peaks at -12.7 mV and decays 25 times a half period
+    time = np.linspace(0, 6e-9, 6001)
+    late = np.clip(time - 1.06e-9, 0, None)
+    precursor = np.where((time >= 1e-9) & (time < 1.06e-9),
+                         0.0027 * np.sin(np.pi * (time - 1e-9) / 60e-12), 0)
+    ringing = np.where(time >= 1.06e-9, -0.04 * np.exp(-late * 2e9 * np.log(25))
+                       * np.sin(2 * np.pi * 1e9 * late), 0)
+    write_wrdata(tmp_path / "cm_pulse.dat", "time", time, {"vcm": precursor + ringing})
+    found = figures(run_post("cm_pulse_post.py", tmp_path))
+    assert found["cm_ring_ratio"] == pytest.approx(0.04, rel=0.02)
+
+
 def test_cm_pulse_no_response(tmp_path):
     time = np.linspace(0, 6e-9, 6001)
     write_wrdata(tmp_path / "cm_pulse.dat", "time", time, {"vcm": np.zeros_like(time)})
     assert_failed(run_post("cm_pulse_post.py", tmp_path), "no response")
+
+
+# startup_enable_post.py
+EN_EDGE = 105e-6
+STARTED = 0.27e-3
+
+
+def startup_time(edge, stop, fine_step=10e-12, seed=5):
+    # coarse through the ramp, then steps of at most fine_step from 1 ns
+    # before the en edge
+    generator = np.random.default_rng(seed)
+    fine_start = edge - 1e-9
+    steps = generator.uniform(0.2, 1.0, int(2 * (stop - fine_start) / fine_step)) * fine_step
+    fine = fine_start + np.concatenate(([0.0], np.cumsum(steps)))
+    return np.concatenate((np.linspace(0, fine_start, 120, endpoint=False),
+                           fine[fine < stop], [stop]))
+
+
+def write_startup_enable(folder, reference_tau=10e-9, supply_tau=5e-9, error=0.015,
+                         edge=EN_EDGE, ramp=100e-6, stop=EN_EDGE + 150e-9, fine_step=10e-12,
+                         drop=None, **replaced):
+    time = startup_time(edge, stop, fine_step)
+    late = np.maximum(time - edge, 0)
+    on = time > edge
+    final = STARTED * (1 + error)
+    columns = {
+        "en": 1.2 * np.clip((time - edge) / 100e-12, 0, 1),
+        "supply": 1.2 * np.clip(time / ramp, 0, 1) - 0.02 * (1 - np.exp(-late / supply_tau)),
+        "isupply": np.where(on, 40e-3 - (40e-3 - 50e-6) * np.exp(-late / supply_tau), 50e-6),
+        "tail": np.where(on, final * (1 - np.exp(-late / reference_tau)), 1e-12),
+        "tail_forced": np.full(time.size, STARTED),
+    }
+    columns.update({name: column(time).astype(float) for name, column in replaced.items()})
+    columns.pop(drop, None)
+    write_wrdata(folder / "startup_enable.dat", "time", time, columns)
+    # The en ramp crosses half its swing 50 ps after it starts.
+    return edge + 50e-12
+
+
+@pytest.mark.parametrize("reference_tau, supply_tau", [(10e-9, 5e-9), (5e-9, 12e-9)])
+def test_startup_enable_turn_on_and_reference(tmp_path, reference_tau, supply_tau):
+    crossing = write_startup_enable(tmp_path, reference_tau, supply_tau)
+    reference_settles = reference_tau * math.log(50)
+    supply_settles = supply_tau * math.log((40e-3 - 50e-6) / 0.8e-3)
+    found = figures(run_post("startup_enable_post.py", tmp_path))
+    assert list(found) == ["turn_on_ns", "bias_error_pct"]
+    assert found["turn_on_ns"] == pytest.approx(
+        (EN_EDGE + max(reference_settles, supply_settles) - crossing) * 1e9, abs=0.02)
+    assert found["bias_error_pct"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_startup_enable_low_reference(tmp_path):
+    write_startup_enable(tmp_path, error=-0.04)
+    found = figures(run_post("startup_enable_post.py", tmp_path))
+    assert found["bias_error_pct"] == pytest.approx(4.0, abs=1e-3)
+
+
+def test_startup_enable_dead_reference(tmp_path):
+    write_startup_enable(tmp_path, error=-0.99)
+    found = figures(run_post("startup_enable_post.py", tmp_path))
+    assert list(found) == ["bias_error_pct"]
+    assert found["bias_error_pct"] == pytest.approx(99.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"edge": 60e-6, "stop": 60.15e-6}, "not settled"),
+    ({"supply": lambda time: np.full(time.size, 1.2)}, "not a ramp"),
+    ({"fine_step": 40e-12}, "time step"),
+    ({"stop": EN_EDGE + 1.5e-9}, "final-value window"),
+    ({"drop": "tail_forced"}, "tail_forced"),
+    ({"tail_forced": lambda time: 0 * time}, "not one positive value"),
+])
+def test_startup_enable_bad_run(tmp_path, settings, message):
+    write_startup_enable(tmp_path, **settings)
+    assert_failed(run_post("startup_enable_post.py", tmp_path), message)
+
+
+def test_startup_enable_truncated(tmp_path):
+    write_startup_enable(tmp_path)
+    path = tmp_path / "startup_enable.dat"
+    path.write_text(path.read_text()[:-30])
+    assert_failed(run_post("startup_enable_post.py", tmp_path), "truncated")
+
+
+@pytest.mark.parametrize("en, message", [
+    (lambda time: 0 * time, "not high"),
+    (lambda time: 1.2 * (((time > 10e-6) & (time < 20e-6)) | (time > EN_EDGE)), "2 rising"),
+    (lambda time: np.full(time.size, 1.2), "0 rising"),
+    (lambda time: 1.2 * ((time < 50e-6) | (time > EN_EDGE)), "1 rising and 1 falling"),
+])
+def test_startup_enable_edges_not_found(tmp_path, en, message):
+    write_startup_enable(tmp_path, en=en)
+    assert_failed(run_post("startup_enable_post.py", tmp_path), message)

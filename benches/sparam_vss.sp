@@ -1,0 +1,35 @@
+* ==============================================================================
+* sparam_vss.sp  Four-port S-parameters with 0.3 nH in the vss return
+* ==============================================================================
+
+.include ../cells/ta_amp.spice
+
+* supply through 0.5 ohm and 1 nH
+vsupply supply 0 {vdd}
+rfeed supply feed 0.5
+lfeed feed vdd 1n
+
+* enable from a 50 ohm driver
+ven enable 0 {vdd}
+rdriver enable en 50
+
+* ports, 50 ohm each
+vp1 inp 0 dc 0 ac 1 portnum 1 z0 50
+vp2 inn 0 dc 0 ac 0 portnum 2 z0 50
+vp3 outp 0 dc 0 ac 0 portnum 3 z0 50
+vp4 outn 0 dc 0 ac 0 portnum 4 z0 50
+
+* vss return, 0.3 nH to the bench ground
+* Only the IP's vss pin sees the inductance. Every source, port and feed
+* above stays referred to the bench ground.
+lreturn vss 0 0.3n
+
+xdut inp inn outp outn en vdd vss ta_amp
+
+.control
+set wr_singlescale
+set wr_vecnames
+sp dec 40 10meg 40g
+wrdata sparam.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+.endc
+.end
