@@ -45,7 +45,7 @@ CROSSINGS := ss_hot_res_bcs,ff_hot_low_supply,ss_cold_high_supply,tt_passives_wc
 
 crossings: $(PYTHON)
 	signoff sim crossings/taper_amp_crossings.toml bias --schematic --samples 0 --corner $(CROSSINGS)
-	signoff sim crossings/taper_amp_crossings.toml sparam noise function enable startup startup_enable \
+	signoff sim crossings/taper_amp_crossings.toml sparam sparam_vss noise function enable startup startup_enable \
 	  --samples 0 --corner $(CROSSINGS)
 
 pending:

@@ -26,9 +26,10 @@ xdut inp inn outp outn en vdd 0 ta_amp
 .control
 set wr_singlescale
 set wr_vecnames
-* A 20 ps step limit: with 50 ps the pairs' non-quasi-static charges stall
-* ngspice (timestep too small) as the tails turn off.
-tran 20p 267n 0 20p
+* A 10 ps step limit: with 20 ps the pairs' non-quasi-static charges stall
+* ngspice (timestep too small) as the tails turn off at ff, -40 C, 1.32 V
+* with wcs passives.
+tran 10p 267n 0 10p
 let en = v(en)
 let isupply = -i(vsupply)
 wrdata enable.dat en isupply

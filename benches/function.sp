@@ -29,7 +29,7 @@ xdut inp inn outp outn en vdd 0 ta_amp
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 100n 0 8p
+tran 2p 130n 0 8p
 let en = v(en)
 let isupply = -i(vsupply)
 let vsource = v(sourcep) - v(sourcen)

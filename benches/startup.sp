@@ -21,9 +21,9 @@ rloadn outn 0 50
 xdut inp inn outp outn en vdd 0 ta_amp
 
 * reference forced on for the operating point
-.nodeset v(xdut.xcore.xbias.nb)=0.65 v(xdut.xcore.xbias.pb)={vdd-0.55}
+.nodeset v(xdut.xcore.xbias_nb)=0.65 v(xdut.xcore.xbias_pb)={vdd-0.55}
 
-.save i(vsupply) v(supply) v(xdut.xcore.xbias.source)
+.save i(vsupply) v(supply) v(xdut.xcore.xbias_source)
 + v(xdut.d2p) v(xdut.d3p) v(xdut.doutp) v(xdut.d2n) v(xdut.d3n) v(xdut.doutn)
 .control
 op
@@ -41,7 +41,7 @@ let supply = v(supply)
 * The constant-gm loop holds gm times rs near 1.1, so the drop on rs is the
 * reference's overdrive less that of the K = 8 device: 0.14 V (ss_cold) to
 * 0.25 V (ff_hot). A drop outside 0.1 to 0.35 V is another state.
-let rs_drop = v(xdut.xcore.xbias.source)
+let rs_drop = v(xdut.xcore.xbias_source)
 print started rs_drop
 if rs_drop lt 0.1 or rs_drop gt 0.35
   echo "forced operating point is not the design point: no figures"

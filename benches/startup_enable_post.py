@@ -17,14 +17,47 @@ DEAD_FRACTION = 0.3
 SETTLED_S = 1e-6
 SETTLED_FRACTION = 0.01
 MAX_STEP_S = 10e-12
+# nodes the restart must share with the ramp's end, and their tolerances
+# With en low igcm floats on leakage behind 20 pF and is still moving at the
+# ramp's end (0.02 to 0.16 V seen against its operating point), so it gets
+# 0.25 V, at most 5 ns of turn-on at the replica feed's 1 mA.
+STATE_TOLERANCE_V = {"pb": 1e-3, "nb": 1e-3, "kick": 1e-3, "bias": 1e-3, "igcm": 0.25}
+STATE = tuple(STATE_TOLERANCE_V)
+
+
+def ramp_end():
+    time, vectors = read_wrdata(signoff_file("startup_enable_ramp.dat"), 2, "time")
+    en, supply, *state = require(vectors, "en", "supply", *STATE)
+    if any(vector.dtype.kind == "c" for vector in (en, supply, *state)):
+        raise DataError("startup_enable_ramp.dat holds complex vectors, expected a transient")
+
+    # supply ramp from zero, settled at the end, en low throughout
+    end = supply[-1]
+    if end <= 0 or abs(supply[0]) > SETTLED_FRACTION * end:
+        raise DataError(f"supply goes from {supply[0]:.4g} V to {end:.4g} V, "
+                        f"not a ramp from zero")
+    before = np.interp(time[-1] - SETTLED_S, time, supply)
+    if time[-1] - SETTLED_S < time[0] or abs(before - end) > SETTLED_FRACTION * end:
+        raise DataError(f"supply moves from {before:.4g} V to {end:.4g} V in the "
+                        f"{SETTLED_S * 1e6:.3g} us before the ramp's end, not settled")
+    if np.abs(en).max() > SETTLED_FRACTION * end:
+        raise DataError(f"en reaches {np.abs(en).max():.4g} V during the ramp, not held low")
+    return {name: vector[-1] for name, vector in zip(STATE, state)}
 
 
 def measure():
+    left = ramp_end()
     time, vectors = read_wrdata(signoff_file("startup_enable.dat"), 2, "time")
-    en, supply, isupply, tail, forced = require(vectors, "en", "supply", "isupply", "tail",
-                                                "tail_forced")
-    if any(vector.dtype.kind == "c" for vector in (en, supply, isupply, tail, forced)):
+    en, supply, isupply, tail, forced, *state = require(
+        vectors, "en", "supply", "isupply", "tail", "tail_forced", *STATE)
+    if any(vector.dtype.kind == "c" for vector in (en, supply, isupply, tail, forced, *state)):
         raise DataError("startup_enable.dat holds complex vectors, expected a transient")
+
+    # restart from the state the ramp left
+    for name, vector in zip(STATE, state):
+        if abs(vector[0] - left[name]) > STATE_TOLERANCE_V[name]:
+            raise DataError(f"{name} starts at {vector[0]:.4g} V, but the ramp left it at "
+                            f"{left[name]:.4g} V: another state")
 
     # one enable edge
     if en[-1] <= 0:
@@ -34,16 +67,6 @@ def measure():
         raise DataError(f"{rising.size} rising and {falling.size} falling en edges, "
                         f"expected one rising edge")
     edge = rising[0]
-
-    # supply ramp settled before the edge
-    at_edge = np.interp(edge, time, supply)
-    if at_edge <= 0 or abs(supply[0]) > SETTLED_FRACTION * at_edge:
-        raise DataError(f"supply goes from {supply[0]:.4g} V to {at_edge:.4g} V at the en "
-                        f"edge, not a ramp from zero")
-    before = np.interp(edge - SETTLED_S, time, supply)
-    if edge - SETTLED_S < time[0] or abs(before - at_edge) > SETTLED_FRACTION * at_edge:
-        raise DataError(f"supply moves from {before:.4g} V to {at_edge:.4g} V in the "
-                        f"{SETTLED_S * 1e6:.3g} us before the en edge, not settled")
 
     # fine steps from the edge on
     first = max(int(np.searchsorted(time, edge)) - 1, 0)

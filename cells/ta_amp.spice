@@ -48,22 +48,6 @@ xchokep doutp vdd ta_choke
 xchoken doutn vdd ta_choke
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads inside the core, removed once it is extracted
-* ------------------------------------------------------------------------------
-xwcg1p g1p vss cparasitic c=10f
-xwcg1n g1n vss cparasitic c=10f
-xwcg2p g2p vss cparasitic c=10f
-xwcg2n g2n vss cparasitic c=10f
-xwcg3p g3p vss cparasitic c=10f
-xwcg3n g3n vss cparasitic c=10f
-xwcd1p d1p vss cparasitic c=10f
-xwcd1n d1n vss cparasitic c=10f
-xwcd2p d2p vss cparasitic c=10f
-xwcd2n d2n vss cparasitic c=10f
-xwcd3p d3p vss cparasitic c=10f
-xwcd3n d3n vss cparasitic c=10f
-
-* ------------------------------------------------------------------------------
 * Estimated wire loads outside the core, kept after extraction
 * ------------------------------------------------------------------------------
 * line taps, 10 fF from inductor to core pin

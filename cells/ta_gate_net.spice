@@ -20,6 +20,8 @@ xrgn gendn igcm vss rppd w=10u l=1.65u
 xreplica igcm igcm level vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 * 280 ohm, 0.3 V at 1.1 mA, which lifts vgcm and with it the tails'
 * drains. Less leaves the common mode unstable with 0.3 nH in vss at ss_hot.
+* At 1.08 V the replica feed works below its Vdsat and vgcm follows the
+* supply rather than rz.
 xrz level vss vss rppd w=4u l=4.0u
 
 * vgcm decoupling, 20 pF

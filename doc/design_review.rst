@@ -11,10 +11,15 @@ Design review of the distributed amplifier
 
 The plan was reviewed before design work by reviewers who had no part in it,
 who worked concrete cases through headroom, range, stability, start-up and run
-time. A second reading of the plan added R10 and R11. The table below gives each
-finding with its failing case, severity, the fix taken and the run that covers
-it. Figures are from the schematic with estimated wire loads, in the run
-`signoff run signoff/taper_amp.toml` and the crossings of `make crossings`.
+time. A second reading of the plan added R10 and R11, and a review of the
+first transistor cut added R12 to R15. The table below gives each finding with
+its failing case, severity, the fix taken and the run that covers it. Figures
+for R1 to R11 are from the schematic with estimated wire loads, in the run
+`signoff run signoff/taper_amp.toml` of the first cut and the crossings of
+`make crossings`. Figures for R12 to R15 are from the extracted core, in the
+runs `signoff sim signoff/taper_amp.toml sparam sparam_vss` at the five
+corners and `signoff run signoff/taper_amp_crossing.toml`, with the bias
+figures from `signoff run signoff/taper_amp_bias.toml` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -104,5 +109,127 @@ it. Figures are from the schematic with estimated wire loads, in the run
      - serious
      - The estimated wire loads are split into those inside the core, which
        extraction replaces, and those outside, which stay.
-     - Structure of the top cell. Takes effect with the drawn core, which is
-       pending.
+     - Structure of the top cell. The core is now extracted and only the
+       loads outside it remain in ta_amp.
+   * - R12
+     - The extracted core, whose RF transistors are simulated one finger at a
+       time, makes the common mode unstable at every corner (common-mode mu
+       0.81 to 0.88 near 15 GHz with the first cut's pairs written per
+       finger).
+     - fatal
+     - Pairs written per finger in the schematic, lines re-centred on them,
+       shorter tails, then the core drawn and its wiring capacitance cut from
+       1,341 to 1,099 fF.
+     - sparam at every corner on the extracted core. Every differential row
+       holds, with differential mu at least 1.18 above 0.5 GHz. Common-mode
+       mu stays below 1 near 19 GHz (0.866 at ff_cold to 1.0005 at ss_hot),
+       so the row is open after three attempts.
+   * - R13
+     - With 0.3 nH between the IP's vss and the bench ground, common-mode mu
+       fell to 0.64 at ff_hot, because the tails below Vdsat left the pairs
+       nearly pseudo-differential.
+     - serious
+     - Tails of 100 um at L = 0.13 um, rz raised to 277 ohm for 0.08 V more
+       tail drain voltage, and 5 pF on the tail gates.
+     - sparam_vss at every corner on the extracted core, row mu_cm_vss.
+       Common-mode mu is 1.0004 or more over the sweep and 1.03 or more
+       above 0.5 GHz. The tails still sit below Vdsat at the slow corners
+       (row tail_margin, open after three attempts).
+   * - R14
+     - With the injector deleted, the 100 us ramp with en tied to vdd still
+       starts the reference from leakage, so the startup bench cannot see a
+       dead start-up branch.
+     - serious
+     - A case with en held low through the 100 us ramp and raised afterwards,
+       and a planted injector cut, applied to the schematic and the drawn
+       core alike.
+     - startup_enable at every corner (rows startup_enable and
+       turn_on_startup), and the fault injector_cut, which must fail the
+       startup_enable row.
+   * - R15
+     - gm1 times rs was 0.64 to 0.95, and at ss, 125 C, 1.08 V with bcs
+       passives the lowest Sdd21 at 2 GHz over 30 mismatch samples was
+       5.99 dB.
+     - serious
+     - Reference devices as two-finger copies of the pair device at the
+       pairs' density, K = 8 and rs of 600 ohm. gm1 times rs is 1.00 at
+       ss_hot, 1.13 at tt and 1.21 at ff_cold.
+     - The crossing configuration signoff/taper_amp_crossing.toml in CI. On
+       the extracted core the lowest of 30 samples is 6.59 dB at 2 GHz and
+       6.73 dB at 6 GHz.
+
+2. Review of the changed plan
+=============================
+
+The changed plan for R12 to R15 (per-finger pairs, a K = 8 reference with
+gm held to 1/rs, shorter tails with decoupled gates, a higher vgcm, the
+vss-inductance, en-after-ramp and crossing cases) was read before drawing by
+one reviewer who had no part in it. The reviewer ran single benches at one
+corner on the schematic, in a copy with edited decks, and ran no extracted
+netlist. The findings are listed in the table below with the runs that now
+cover them. Figures marked extracted are from `signoff sim` on the extracted
+core of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - V1
+     - With 0.3 nH in the vss return, common-mode mu is 0.60 at ss, 125 C,
+       1.08 V with bcs passives and 0.93 at ff, 125 C, 1.08 V (schematic).
+       The tails sit 160 mV below Vdsat there and reject the common mode by
+       only 7 dB. RC dampers on the common sources made it worse (0.11).
+     - serious
+     - Open. Extracted, the figures are 0.50 and 0.71. The vss-inductance
+       case is now a row of the crossing configuration, listed as unmet.
+     - sparam_vss in signoff/taper_amp_crossing.toml, and in `make
+       crossings`.
+   * - V2
+     - Over 30 mismatch samples at ss_hot, the stage 3 tail ratio error
+       reaches 3.44% against the 3% row, which is judged on one sample.
+     - minor
+     - Open and listed. The effect on gain is below 0.1 dB.
+     - Not covered by a run in CI.
+   * - V3
+     - The reference current follows the supply (272 to 333 uA from 1.08 to
+       1.32 V at tt), which takes about 0.5 dB of the 6 GHz spread. Two of
+       30 samples at ss_hot drop more than 2 dB from tt (schematic).
+     - serious
+     - Open and listed. Extracted, the drop is 1.98 dB against 2 at the
+       nominal sample.
+     - sparam rows s21_6g_drop and s21_6g_lowest at every corner.
+   * - V4
+     - Ripple is 1.29 dB at ss_cold on the schematic, and doubling the core's
+       estimated wire loads takes it to 1.48 dB.
+     - serious
+     - The drawing's wiring was cut before the switch to the extracted core.
+       Extracted, ripple is 1.32 dB at ss_cold.
+     - sparam row ripple at every corner, extracted.
+   * - V5
+     - The injector-cut patch was written but no configuration ran it.
+     - serious
+     - The fault injector_cut in signoff/taper_amp.toml, applied to the
+       schematic and the drawn core alike.
+     - startup_enable under the fault, which must fail.
+   * - V6
+     - At 1.08 V vgcm follows the supply, not rz, because the replica feed
+       PMOS works 194 to 218 mV below its Vdsat.
+     - minor
+     - Stated in the gate network's comments and the feed margin record.
+     - bias rows feed_margin and tail_margin, open.
+
+The reviewer found sound, by runs on the schematic, the bias at tt (gm rs 1.13,
+46.0 mA, 305 uA of reference current), gm rs of 1.00 to 1.21 over the corners,
+the start-up branch at 0.22% to 0.76% at eleven corners and crossings, the
+sparam rows at the five corners and at six crossings without vss inductance,
+the crossing rows over 30 samples, Scd21 over 30 samples at tt (-47.3 dB
+worst), the noise figure and the enable and en-after-ramp cases at one corner
+each. The startup, function, cm_pulse and noise benches were not run at every
+corner, no extracted netlist was simulated, and the rppd current density in
+the reverse terminations (about 0.66 mA/um at ff_hot) was not checked against
+the kit.

@@ -18,7 +18,19 @@ def rows(config):
     return found + text.get("spec", [])
 
 
-def main(config="signoff/taper_amp.toml", values="build/signoff/taper_amp/spec/values.csv"):
+# datasheet rounding by unit
+DECIMALS = {"dB": 2, "mV": 0, "%": 2, "ns": 0, "mW": 1, "GHz": 1, "uA": 1, "mS": 1, "": 3}
+
+
+def shown(value, unit):
+    decimals = DECIMALS.get(unit, 3)
+    if unit == "%" and abs(value) < 0.01:
+        return "< 0.01"
+    return f"{value:.{decimals}f}"
+
+
+def main(config="signoff/taper_amp.toml", values=None):
+    values = values or f"build/signoff/{Path(config).stem}/spec/values.csv"
     specs = rows(config)
     with open(values, newline="") as stream:
         measured = {record["row"] for record in csv.DictReader(stream)}
@@ -36,9 +48,10 @@ def main(config="signoff/taper_amp.toml", values="build/signoff/taper_amp/spec/v
             lines.append(f"| {spec.get('about', spec['name'])} | {bounds} | | | | {spec.get('unit', '')} | not measured |")
             continue
         where, value = worst[spec["name"]]
-        shown = f"{typical[spec['name']]:.5g}" if spec['name'] in typical else ""
+        unit = spec.get("unit", "")
+        usual = shown(typical[spec["name"]], unit) if spec["name"] in typical else ""
         held = spec.get("min", value) <= value <= spec.get("max", value)
-        lines.append(f"| {spec.get('about', spec['name'])} | {bounds} | {shown} | {value:.5g} | {where} | {spec.get('unit', '')} | {'met' if held else 'missed'} |")
+        lines.append(f"| {spec.get('about', spec['name'])} | {bounds} | {usual} | {shown(value, unit)} | {where} | {unit} | {'met' if held else 'missed'} |")
     print("\n".join(lines))
 
 

@@ -73,14 +73,14 @@ SMALL_PMOS = [
 ]
 
 # bias channel tracks, top to bottom
-TRACKS = ["nb", "pb", "source", "kick", "enb", "en", "bias", "igcm"]
+TRACKS = ["nb", "pb", "source", "enb", "en", "bias", "igcm", "kick"]
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
 UNIT_PITCH  = 3.90                     # rfnmos units share their guard rings
-ROW_Y       = {1: 44.0, 2: 22.0, 3: 0.0}
+ROW_Y       = {1: 48.0, 2: 24.0, 3: 0.0}
 TRUNK_X     = {1: (58.0, 64.0), 2: (34.0, 39.0), 3: (10.0, 14.0)}
 COLLECTOR_Y = {3: (-11.5, -9.5), 2: (-14.5, -12.0), 1: (-18.5, -15.0)}
 DRAIN_EAST  = 103.0                    # drain pins, facing the drain line
@@ -155,6 +155,8 @@ cells = {}
 def place(name, x, y, rotation=0):
     pcell, w, l, ng, count = DEVICES[name] if name in DEVICES else name
     params = {"w": w, "l": l} if pcell in ("rppd", "cmim", "ptap1", "ntap1") else {"w": w, "l": l, "ng": str(ng)}
+    if pcell == "rfnmos":
+        params["Met2Cont"] = "No"
     key = (pcell, tuple(sorted(params.items())))
     if key not in cells:
         cells[key] = layout.create_cell(pcell, "SG13_dev", params)
@@ -182,8 +184,8 @@ def rf_geometry(name):
         "ng":     ng,
         "width":  2.28 + stripe,
         "height": 2.80 + 0.52 * ng,
-        "source": (1.19, 2.01),                   # Metal3 bar over the stripes
-        "drain":  (0.27 + stripe, 1.09 + stripe), # stripes end at 1.09 + stripe
+        "source": (1.29, 1.69),                   # Metal3 bar, west end, 0.32 um from the gate strap
+        "drain":  (0.69 + stripe, 1.09 + stripe), # Metal3 bar, east end; stripes end at 1.09 + stripe
     }
 
 
@@ -201,14 +203,20 @@ def rf_unit(name, x, y, gate_to, source_to, drain_to):
         for stripe in stripes:
             rect(VIA[1], x + 0.745, stripe - 0.095, x + 0.935, stripe + 0.095)
 
-    # bars, one Via2 a stripe
+    # The unit is drawn without its Metal2 stripes: full Metal2 stripes on
+    # both nets and wide bars side by side doubled the drain to source
+    # capacitance. A short Metal2 pad (0.4 um square, the least area M2.d
+    # allows) under its own bar takes each stripe up, source west and drain
+    # east.
     for bar, to, parity in (("source", source_to, 0), ("drain", drain_to, 1)):
         x1, x2 = geometry[bar]
-        rect(METAL[3], x + x1, min(to[0], y + 1.25), x + x2, max(to[1], y + height - 1.25))
-        for k, stripe in enumerate(stripes):
-            if k % 2 == parity:
-                centre = x + (x1 + x2) / 2
-                rect(VIA[2], centre - 0.095, stripe - 0.095, centre + 0.095, stripe + 0.095)
+        centre = x + (x1 + x2) / 2
+        own = stripes[parity::2]
+        rect(METAL[3], x + x1, min(to[0], own[0] - 0.2), x + x2, max(to[1], own[-1] + 0.2))
+        for stripe in own:
+            rect(METAL[2], x + x1, stripe - 0.2, x + x2, stripe + 0.2)
+            for level in (1, 2):
+                rect(VIA[level], centre - 0.095, stripe - 0.095, centre + 0.095, stripe + 0.095)
     return geometry
 
 
@@ -259,16 +267,21 @@ def mos_multi(name, x, y, gate_side, source_to, fingers=None):
     for gate in gates:
         rect(CONT, x + gate - 0.08, centre - 0.08, x + gate + 0.08, centre + 0.08)
 
-    # stripes widened to 0.26 um for Via1; sources run to the rail
+    # The kit's 0.16 um stripes stay as drawn over the channel: a drain
+    # stripe is widened to 0.26 um for Via1 only in a window at the top end,
+    # and the Metal2 plate covers just that window. Full-length wide stripes
+    # and a full plate over the source stripes added two fifths to the drain
+    # to source capacitance. Sources run to the rail at the kit's width.
+    window = (top_y - 1.3, top_y - 0.1)
     drains = []
     for k, stripe in enumerate(geometry["stripes"]):
-        rect(METAL[1], x + stripe - 0.13, y, x + stripe + 0.13, top_y)
         if k % 2 == 0:
-            rect(METAL[1], x + stripe - 0.13, source_to, x + stripe + 0.13, top_y if source_to > top_y else y)
+            rect(METAL[1], x + stripe - 0.08, source_to, x + stripe + 0.08, top_y if source_to > top_y else y)
         else:
             drains.append(x + stripe)
-            fill(VIA[1], x + stripe - 0.095, y + 0.15, x + stripe + 0.095, top_y - 0.15)
-    plate = (drains[0] - 0.18, y + 0.1, drains[-1] + 0.18, top_y - 0.1)
+            rect(METAL[1], x + stripe - 0.13, window[0], x + stripe + 0.13, window[1])
+            fill(VIA[1], x + stripe - 0.095, window[0] + 0.05, x + stripe + 0.095, window[1] - 0.05)
+    plate = (drains[0] - 0.18, window[0], drains[-1] + 0.18, window[1])
     rect(METAL[2], *plate)
     return geometry, plate
 
@@ -313,15 +326,30 @@ for name, tokens in (("pair", "AB"), ("neutral", "PN")):
     drawn = sum(order.split().count(token) for order in PAIR_ORDER.values() for token in tokens)
     assert drawn == DEVICES[name][4], f"{name}: table count {DEVICES[name][4]}, PAIR_ORDER draws {drawn}"
 
-# The p and n drain buses are both on Metal4, so the n bars are 2.9 um longer;
-# the buses' own coupling is common to both sides.
+def crossings(units):
+    # The p and n drain buses share two Metal4 tracks and swap them between
+    # the two middle units, and once more east of a short row, so that each
+    # side runs half its length on the outer track. With p inner all along,
+    # the n side had half as much again capacitance to vss.
+    middle = (len(units) // 2 - 1) * UNIT_PITCH + 4.84   # between two drain bars
+    second = middle + (DRAIN_EAST - 1.0) / 2
+    return [middle - 0.5] + ([second - 0.5] if second + 2.0 < DRAIN_EAST else [])
+
+
+def drain_track(side, x, swaps, inner, outer):
+    swapped = sum(1 for at in swaps if at < x) % 2
+    return inner if (side == "p") != bool(swapped) else outer
+
+
 for stage, order in PAIR_ORDER.items():
     y = ROW_Y[stage]
     units = order.split()
-    gp, gn = (y - 1.4, y - 0.4), (y - 2.7, y - 1.7)          # Metal1
-    dp, dn = (y + 8.6, y + 11.1), (y + 11.5, y + 14.0)       # Metal4
-    source = (y - 7.0, y - 3.2)                              # Metal3
+    # gate buses 1.2 um below the guard rings, source bus 1.2 um below them
+    gp, gn = (y - 2.2, y - 1.2), (y - 3.5, y - 2.5)          # Metal1
+    inner, outer = (y + 8.6, y + 11.1), (y + 12.1, y + 14.6) # Metal4
+    source = (y - 8.0, y - 4.7)                              # Metal3
     end = (len(units) - 1) * UNIT_PITCH + rf_geometry("pair")["width"]
+    swaps = crossings(units)
 
     for i, kind in enumerate(units):
         x = i * UNIT_PITCH
@@ -329,7 +357,8 @@ for stage, order in PAIR_ORDER.items():
             rf_dummy("pair", x, y)
             continue
         gate = gp if kind in ("A", "P") else gn
-        drain = dp if kind in ("A", "N") else dn
+        side = "p" if kind in ("A", "N") else "n"
+        drain = drain_track(side, x + UNIT_PITCH / 2, swaps, inner, outer)
         if kind in ("A", "B"):
             geometry = rf_unit("pair", x, y, gate, source, drain)
             bars = ["drain"]
@@ -345,8 +374,21 @@ for stage, order in PAIR_ORDER.items():
     # buses
     for bus in (gp, gn):
         rect(METAL[1], GATE_WEST, bus[0], end - 3.0, bus[1])
-    for bus in (dp, dn):
-        rect(METAL[4], 1.0, bus[0], DRAIN_EAST, bus[1])
+    # drain tracks; at a swap the inner side bridges out on Metal5 and the
+    # outer side steps in on Metal4
+    starts = {"inner": 1.0, "outer": 1.0}
+    for at in swaps:
+        rect(METAL[4], starts["inner"], inner[0], at, inner[1])
+        rect(METAL[4], starts["outer"], outer[0], at + 0.85, outer[1])
+        rect(METAL[4], at + 0.25, inner[0], at + 0.85, outer[1])
+        rect(METAL[5], at - 0.6, inner[0], at - 0.1, outer[1])
+        rect(METAL[5], at - 0.6, outer[0], at + 1.6, outer[1])
+        fill(VIA[4], at - 0.54, inner[0] + 0.06, at - 0.16, inner[1] - 0.06)
+        fill(VIA[4], at + 1.16, outer[0] + 0.06, at + 1.54, outer[1] - 0.06)
+        starts = {"inner": at + 0.25, "outer": at + 1.1}
+    for track in ("inner", "outer"):
+        bus = inner if track == "inner" else outer
+        rect(METAL[4], starts[track], bus[0], DRAIN_EAST, bus[1])
     rect(METAL[3], 1.0, source[0], end - 1.0, source[1])
 
     # guard rings to the vss spine
@@ -364,7 +406,8 @@ for stage, order in PAIR_ORDER.items():
     # pins
     for side, bus in (("p", gp), ("n", gn)):
         label(f"g{stage}{side}", 1, GATE_WEST + 0.2, (bus[0] + bus[1]) / 2)
-    for side, bus in (("p", dp), ("n", dn)):
+    for side in ("p", "n"):
+        bus = drain_track(side, DRAIN_EAST, swaps, inner, outer)
         label(f"d{stage}{side}", 4, DRAIN_EAST - 0.3, (bus[0] + bus[1]) / 2)
 
 # ------------------------------------------------------------------------------
@@ -381,6 +424,8 @@ for stage in (1, 2, 3):
 assert TAIL_ORDER.split().count("in") == DEVICES["input"][4]
 
 x = TAIL_X
+risers = []                              # (x1, x2) of each riser
+collector_span = {stage: list(TRUNK_X[stage]) for stage in COLLECTOR_Y}
 tail_finger = max(mos_geometry(name)["finger"] for name in ("tail1", "tail2", "tail3", "input"))
 rail = (TAIL_Y + tail_finger + 0.3, TAIL_Y + tail_finger + 2.3)   # vss, Metal1 and Metal2
 input_plate = None
@@ -402,6 +447,9 @@ for token in TAIL_ORDER.split():
         middle = (plate[0] + plate[2]) / 2
         collector = COLLECTOR_Y[stage]
         rect(METAL[3], middle - width / 2, plate[1] + 0.2, middle + width / 2, collector[1] - 0.05)
+        risers.append((middle - width / 2, middle + width / 2))
+        span = collector_span[stage]
+        span[0], span[1] = min(span[0], middle - width / 2), max(span[1], middle + width / 2)
         fill(VIA[2], middle - width / 2 + 0.06, plate[1] + 0.26, middle + width / 2 - 0.06, plate[3] - 0.06)
         fill(VIA[3], middle - width / 2 + 0.06, collector[0] + 0.06, middle + width / 2 - 0.06, collector[1] - 0.11)
     x += geometry["width"] + TAIL_GAP
@@ -410,11 +458,16 @@ tail_end = x - TAIL_GAP
 # gate bar (bias), vss rail with its substrate tie, collectors
 rect(METAL[1], 0.1, TAIL_Y - 0.50, tail_end, TAIL_Y - 0.24)
 rect(METAL[1], 0.5, rail[0], tail_end, rail[1])
-rect(METAL[2], SPINE_X[0], rail[0] + 0.1, tail_end, rail[1] - 0.1)
-fill(VIA[1], 0.56, rail[0] + 0.16, tail_end - 0.06, rail[1] - 0.16)
 place(("ptap1", "1u", f"{tail_end - 0.7:.2f}u", 1, 1), tail_end, rail[0] + 0.5, 1)
 for stage, collector in COLLECTOR_Y.items():
-    rect(METAL[4], TAIL_X, collector[0], tail_end, collector[1])
+    rect(METAL[4], collector_span[stage][0], collector[0], collector_span[stage][1], collector[1])
+
+# The Metal2 rail stops short of each riser, so that a riser crosses the
+# Metal1 rail only, one level further from it.
+gaps = [SPINE_X[0]] + [edge for x1, x2 in sorted(risers) for edge in (x1 - 0.4, x2 + 0.4)] + [tail_end]
+for x1, x2 in zip(gaps[0::2], gaps[1::2]):
+    rect(METAL[2], x1, rail[0] + 0.1, x2, rail[1] - 0.1)
+    fill(VIA[1], max(x1, 0.5) + 0.06, rail[0] + 0.16, x2 - 0.06, rail[1] - 0.16)
 label("vss", 1, 1.0, (rail[0] + rail[1]) / 2)
 
 # bias: gate bar down to its channel track on Metal5
@@ -453,8 +506,8 @@ def rf_band_unit(name, x, gate, source, drain):
             fill(VIA[1], x + x1 + 0.06, up[0] + 0.06, x + x2 - 0.06, up[1] - 0.06)
         elif net != "up":
             middle = x + (x1 + x2) / 2
-            stack(middle, exit_y, 3, 5, half=(0.25, 0.3))
-            stubs_m5.append((middle, exit_y, net, 0.5))
+            stack(middle, exit_y, 3, 5, half=(0.2, 0.3))
+            stubs_m5.append((middle, exit_y, net, 0.36))
     return geometry
 
 
@@ -562,7 +615,15 @@ feed_y = feed_top - max(mos_geometry(name)["finger"] for name in names.values())
 vdd_rail = (feed_y - 2.3, feed_y - 0.3)
 stubs_m3 = []
 
+# start-up and enable PMOS at the west end, over their NMOS
 x = TAIL_X
+for name, drain, gate in SMALL_PMOS:
+    drain_at, gate_at, width = mos_small(name, x, feed_y, +1, vdd_rail[1] - 0.1, 3)
+    stubs_m3.append((drain_at[0], drain_at[1], drain, 0.3))
+    stubs_m3.append((gate_at[0], gate_at[1], gate, 0.3))
+    x += max(2.0, width + 0.8)
+feed_start = x
+
 for token in FEED_ORDER.split():
     finger = mos_geometry(names[token])["finger"]
     geometry, plate = mos_multi(names[token], x, feed_top - finger, +1, vdd_rail[1] - 0.1)
@@ -573,18 +634,11 @@ for token in FEED_ORDER.split():
 feed_end = x - FEED_GAP
 
 # pb gate bar to its track
-rect(METAL[1], TAIL_X, feed_top + 0.24, feed_end + 1.3, feed_top + 0.50)
+rect(METAL[1], feed_start, feed_top + 0.24, feed_end + 1.3, feed_top + 0.50)
 rect(METAL[1], feed_end + 0.5, feed_top + 0.24, feed_end + 1.3, feed_top + 1.0)
 stack(feed_end + 0.9, feed_top + 0.7, 1, 3)
 stubs_m3.append((feed_end + 0.9, feed_top + 0.7, "pb", 0.4))
-x = feed_end + 2.0
-
-for name, drain, gate in SMALL_PMOS:
-    drain_at, gate_at, width = mos_small(name, x, feed_y, +1, vdd_rail[1] - 0.1, 3)
-    stubs_m3.append((drain_at[0], drain_at[1], drain, 0.3))
-    stubs_m3.append((gate_at[0], gate_at[1], gate, 0.3))
-    x += max(2.0, width + 0.8)
-pmos_end = x - 0.8
+pmos_end = feed_end + 1.3
 
 for x, y, net, width in stubs_m3:
     low, high = track_y[net]
@@ -598,9 +652,13 @@ rect(NWELL, TAIL_X - 1.0, vdd_rail[0] - 0.3, pmos_end + 0.6, feed_top + 1.6)
 label("vdd", 1, TAIL_X, (vdd_rail[0] + vdd_rail[1]) / 2)
 
 # tracks, with the en and igcm pins at the west end
-track_east = max(x for x, y, net, width in stubs_m3 + stubs_m5) + 1.0
+# Each track ends 1 um past its outermost stubs. Full-width tracks gave the
+# start-up node 35 fF, half of it to enb and the rs source, which the weak
+# pull-up took 30 ns to charge after en.
 for net, (low, high) in track_y.items():
-    rect(METAL[4], -1.0, low, track_east, high)
+    ends = [x for x, y, name, width in stubs_m3 + stubs_m5 if name == net]
+    west = -1.0 if net in ("en", "igcm") else min(ends) - 1.0
+    rect(METAL[4], west, low, max(ends) + 1.0, high)
 label("en", 4, -0.8, sum(track_y["en"]) / 2)
 label("igcm", 4, -0.8, sum(track_y["igcm"]) / 2)
 

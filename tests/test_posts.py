@@ -381,34 +381,47 @@ def test_cm_pulse_no_response(tmp_path):
 
 
 # startup_enable_post.py
-EN_EDGE = 105e-6
+EN_EDGE = 5e-9
 STARTED = 0.27e-3
+RAMP_END = 105e-6
+STATE_LEFT = {"pb": 1.2, "nb": 0.0, "kick": 0.0, "bias": 0.0, "igcm": 1.19}
 
 
 def startup_time(edge, stop, fine_step=10e-12, seed=5):
-    # coarse through the ramp, then steps of at most fine_step from 1 ns
-    # before the en edge
+    # steps of at most fine_step from the start
     generator = np.random.default_rng(seed)
-    fine_start = edge - 1e-9
-    steps = generator.uniform(0.2, 1.0, int(2 * (stop - fine_start) / fine_step)) * fine_step
-    fine = fine_start + np.concatenate(([0.0], np.cumsum(steps)))
-    return np.concatenate((np.linspace(0, fine_start, 120, endpoint=False),
-                           fine[fine < stop], [stop]))
+    steps = generator.uniform(0.2, 1.0, int(2 * stop / fine_step)) * fine_step
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.concatenate((time[time < stop], [stop]))
 
 
 def write_startup_enable(folder, reference_tau=10e-9, supply_tau=5e-9, error=0.015,
-                         edge=EN_EDGE, ramp=100e-6, stop=EN_EDGE + 150e-9, fine_step=10e-12,
+                         edge=EN_EDGE, stop=EN_EDGE + 150e-9, fine_step=10e-12, ramp=100e-6,
+                         ramp_end=RAMP_END, ramp_en=None, ramp_supply=None, shift=0.0,
                          drop=None, **replaced):
+    # 100 us ramp with en low, in coarse steps
+    ramp_time = np.linspace(0, ramp_end, 400)
+    ramp_columns = {
+        "en": np.zeros(ramp_time.size) if ramp_en is None else ramp_en(ramp_time),
+        "supply": 1.2 * np.clip(ramp_time / ramp, 0, 1) if ramp_supply is None
+        else ramp_supply(ramp_time),
+        **{name: np.full(ramp_time.size, value) * np.clip(ramp_time / ramp, 0, 1)
+           for name, value in STATE_LEFT.items()},
+    }
+    write_wrdata(folder / "startup_enable_ramp.dat", "time", ramp_time, ramp_columns)
+
+    # restart with the en edge
     time = startup_time(edge, stop, fine_step)
     late = np.maximum(time - edge, 0)
     on = time > edge
     final = STARTED * (1 + error)
     columns = {
         "en": 1.2 * np.clip((time - edge) / 100e-12, 0, 1),
-        "supply": 1.2 * np.clip(time / ramp, 0, 1) - 0.02 * (1 - np.exp(-late / supply_tau)),
+        "supply": 1.2 - 0.02 * (1 - np.exp(-late / supply_tau)),
         "isupply": np.where(on, 40e-3 - (40e-3 - 50e-6) * np.exp(-late / supply_tau), 50e-6),
         "tail": np.where(on, final * (1 - np.exp(-late / reference_tau)), 1e-12),
         "tail_forced": np.full(time.size, STARTED),
+        **{name: np.full(time.size, value + shift) for name, value in STATE_LEFT.items()},
     }
     columns.update({name: column(time).astype(float) for name, column in replaced.items()})
     columns.pop(drop, None)
@@ -443,11 +456,15 @@ def test_startup_enable_dead_reference(tmp_path):
 
 
 @pytest.mark.parametrize("settings, message", [
-    ({"edge": 60e-6, "stop": 60.15e-6}, "not settled"),
-    ({"supply": lambda time: np.full(time.size, 1.2)}, "not a ramp"),
+    ({"ramp": 50e-6, "ramp_end": 50e-6}, "not settled"),
+    ({"ramp_supply": lambda time: np.full(time.size, 1.2)}, "not a ramp"),
+    ({"ramp_en": lambda time: 1.2 * (time > 50e-6)}, "not held low"),
+    ({"shift": 5e-3}, "another state"),
+    ({"igcm": lambda time: np.full(time.size, 1.19 + 0.3)}, "igcm starts"),
     ({"fine_step": 40e-12}, "time step"),
     ({"stop": EN_EDGE + 1.5e-9}, "final-value window"),
     ({"drop": "tail_forced"}, "tail_forced"),
+    ({"drop": "kick"}, "kick"),
     ({"tail_forced": lambda time: 0 * time}, "not one positive value"),
 ])
 def test_startup_enable_bad_run(tmp_path, settings, message):
@@ -455,18 +472,19 @@ def test_startup_enable_bad_run(tmp_path, settings, message):
     assert_failed(run_post("startup_enable_post.py", tmp_path), message)
 
 
-def test_startup_enable_truncated(tmp_path):
+@pytest.mark.parametrize("name", ["startup_enable.dat", "startup_enable_ramp.dat"])
+def test_startup_enable_truncated(tmp_path, name):
     write_startup_enable(tmp_path)
-    path = tmp_path / "startup_enable.dat"
+    path = tmp_path / name
     path.write_text(path.read_text()[:-30])
     assert_failed(run_post("startup_enable_post.py", tmp_path), "truncated")
 
 
 @pytest.mark.parametrize("en, message", [
     (lambda time: 0 * time, "not high"),
-    (lambda time: 1.2 * (((time > 10e-6) & (time < 20e-6)) | (time > EN_EDGE)), "2 rising"),
+    (lambda time: 1.2 * (((time > 1e-9) & (time < 2e-9)) | (time > EN_EDGE)), "2 rising"),
     (lambda time: np.full(time.size, 1.2), "0 rising"),
-    (lambda time: 1.2 * ((time < 50e-6) | (time > EN_EDGE)), "1 rising and 1 falling"),
+    (lambda time: 1.2 * ((time < 2e-9) | (time > EN_EDGE)), "1 rising and 1 falling"),
 ])
 def test_startup_enable_edges_not_found(tmp_path, en, message):
     write_startup_enable(tmp_path, en=en)

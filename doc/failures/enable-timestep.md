@@ -15,3 +15,9 @@ with a 10 ps step limit, completes. A 1 ns enable edge alone did not help.
 step to 10 ps, and the startup bench runs its 100 us ramp as a second
 transient with the same supply source re-shaped. The product netlist keeps
 rfmode = 1.
+
+**Seen again.** With the step limit relaxed to 20 ps to save run time, the
+enable bench stopped the same way at its first falling en edge at ff, -40 C,
+1.32 V with wcs passives (`make crossings`, schematic). With 10 ps it turns on
+in 27.7 ns there (`signoff sim crossings/taper_amp_crossings.toml enable
+--corner ff_cold_res_wcs`, schematic), so the limit is back at 10 ps.

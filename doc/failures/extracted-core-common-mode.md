@@ -1,0 +1,36 @@
+# Common-mode mu below 1 on the extracted core (open)
+
+**Seen.** With the core extracted (capacitance only), common-mode mu fell to
+0.75 (ff_cold) to 0.93 (ss_hot) between 18 and 20 GHz, ripple rose to 1.62 dB
+at ss_cold and Sdd21 at 6 GHz reached 9.59 dB at ff_cold (`signoff sim
+signoff/taper_amp.toml sparam` at the five corners, first drawing, 1,341 fF of
+wiring). The per-finger schematic had given at least 1.07 above 0.5 GHz.
+
+**Cause.** The wiring between each pair's drains and its common source, and
+between the common sources and vss. In edited copies of the generated tt deck,
+deleting the drain-to-source wiring alone raised mu from 0.907 to 0.997,
+deleting the source-to-vss wiring alone to 1.008, and deleting both to 1.110.
+Stage 1 and stages 2 and 3 share the effect about equally. The source-to-vss
+capacitance raises the common-mode transconductance, and the drain-to-source
+capacitance adds a reverse path from the drains through the common source and
+Cgs to the gates, on top of Cgd and the neutralisation capacitance, which add
+for the common mode.
+
+**Attempts.** Three, on the extracted core.
+
+| Attempt | Change | tt | ff_cold | Worst corner |
+|---|---|---|---|---|
+| 1 | drawing reworked, 1,099 fF of wiring (d1-s1 57.6 to 27.6 fF a side, s1-vss 101.9 to 76.3 fF) | 0.907 | 0.866 | 0.866 (ff_cold) |
+| 2 | drain dampers retuned to 19 GHz (63, 126 and 253 ohm) | 0.925 | 0.876 | 0.876 (ff_cold) |
+| 3 | attempt 2's dampers at half resistance, and a damped pad pair at every gate tap (25, 12.5 and 6 fF to a midpoint, 100, 200 and 400 ohm to vss) | 0.976 | 0.922 | not run |
+
+Attempt 1 is built (`signoff sim signoff/taper_amp.toml sparam`, extracted).
+Attempts 2 and 3 were run on edited copies of the generated tt and ff_cold
+decks. Attempt 3 costs 0.13 dB of Sdd21 at 6 GHz, which the 6 GHz spread row
+cannot spare, so neither is built.
+
+**Fix.** None yet, and the common-mode rows stay open. What is left of both
+capacitances sits mostly in the kit's transistor cells. Each pair unit's Metal1
+contact stripes give about 3 fF from drain to source, and each 100 um tail's
+stripes about 10 fF from its drain to vss. A common-mode fix needs a change in
+the core, such as less tail drain capacitance per unit of current.
