@@ -132,9 +132,10 @@ figures from `signoff run signoff/taper_amp_bias.toml` on the schematic.
      - Tails of 100 um at L = 0.13 um, rz raised to 277 ohm for 0.08 V more
        tail drain voltage, and 5 pF on the tail gates.
      - sparam_vss at every corner on the extracted core, row mu_cm_vss.
-       Common-mode mu is 1.0004 or more over the sweep and 1.03 or more
-       above 0.5 GHz. The tails still sit below Vdsat at the slow corners
-       (row tail_margin, open after three attempts).
+       Common-mode mu above 0.5 GHz is 1.036 to 1.075 at four corners but
+       0.959 at ss_hot, at a sharp resonance near 15 GHz, so the row is open.
+       It held on the per-finger schematic. The tails still sit below Vdsat
+       at the slow corners (row tail_margin, open after three attempts).
    * - R14
      - With the injector deleted, the 100 us ramp with en tied to vdd still
        starts the reference from leakage, so the startup bench cannot see a

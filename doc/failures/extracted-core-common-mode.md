@@ -34,3 +34,11 @@ capacitances sits mostly in the kit's transistor cells. Each pair unit's Metal1
 contact stripes give about 3 fF from drain to source, and each 100 um tail's
 stripes about 10 fF from its drain to vss. A common-mode fix needs a change in
 the core, such as less tail drain capacitance per unit of current.
+
+**With vss inductance.** With 0.3 nH in the vss return the extracted core
+holds common-mode mu of 1.036 to 1.075 above 0.5 GHz at four corners, but
+ss_hot has a sharp common-mode resonance near 15 GHz where mu is 0.959
+(`signoff run signoff/taper_amp.toml` in CI, final drawing). The first
+drawing, with longer bias tracks, gave 1.032 at the same frequency point, so
+the margin there is a few hundredths either way. That row is open too.
+
