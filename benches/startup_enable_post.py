@@ -92,12 +92,18 @@ def measure():
     # is measured only when it ends within 30% of the started value.
     if error > DEAD_FRACTION:
         return figures
+    # A bias still creeping at the end, such as one started by leakage, has
+    # its error figure but no turn-on, so signoff reports that row as not
+    # measured.
     after = time > edge
     settled = edge
-    for current in (tail, isupply):
-        final = window_mean(time, current, end - FINAL_S, end)
-        settled = max(settled, settle_time(time[after], current[after], final,
-                                           TOLERANCE * abs(final), edge))
+    try:
+        for current in (tail, isupply):
+            final = window_mean(time, current, end - FINAL_S, end)
+            settled = max(settled, settle_time(time[after], current[after], final,
+                                               TOLERANCE * abs(final), edge))
+    except DataError:
+        return figures
     return {"turn_on_ns": (settled - edge) * 1e9, **figures}
 
 

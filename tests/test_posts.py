@@ -448,6 +448,17 @@ def test_startup_enable_low_reference(tmp_path):
     assert found["bias_error_pct"] == pytest.approx(4.0, abs=1e-3)
 
 
+def test_startup_enable_creeping_reference(tmp_path):
+    # a reference that starts by leakage and is still rising at the end
+    stop = EN_EDGE + 150e-9
+    write_startup_enable(tmp_path, stop=stop,
+                         tail=lambda time: STARTED * np.clip((time - stop + 6e-9) / 6e-9, 0, 1))
+    result = run_post("startup_enable_post.py", tmp_path)
+    found = figures(result)
+    assert list(found) == ["bias_error_pct"]
+    assert found["bias_error_pct"] > 2
+
+
 def test_startup_enable_dead_reference(tmp_path):
     write_startup_enable(tmp_path, error=-0.99)
     found = figures(run_post("startup_enable_post.py", tmp_path))
