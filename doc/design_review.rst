@@ -119,7 +119,7 @@ figures from `signoff run signoff/taper_amp_bias.toml` on the schematic.
      - fatal
      - Pairs written per finger in the schematic, lines re-centred on them,
        shorter tails, then the core drawn and its wiring capacitance cut from
-       1,341 to 1,099 fF.
+       1,341 to 1,031 fF.
      - sparam at every corner on the extracted core. Every differential row
        holds, with differential mu at least 1.18 above 0.5 GHz. Common-mode
        mu stays below 1 near 19 GHz (0.866 at ff_cold to 1.0005 at ss_hot),

@@ -25,6 +25,8 @@ for the common mode.
 | 3 | attempt 2's dampers at half resistance, and a damped pad pair at every gate tap (25, 12.5 and 6 fF to a midpoint, 100, 200 and 400 ohm to vss) | 0.976 | 0.922 | not run |
 
 Attempt 1 is built (`signoff sim signoff/taper_amp.toml sparam`, extracted).
+The final drawing, with shorter bias tracks, has 1,031 fF of wiring and gives
+the same figures to five digits in `signoff run signoff/taper_amp.toml`.
 Attempts 2 and 3 were run on edited copies of the generated tt and ff_cold
 decks. Attempt 3 costs 0.13 dB of Sdd21 at 6 GHz, which the 6 GHz spread row
 cannot spare, so neither is built.

@@ -15,3 +15,10 @@ planted patch, the tail current ends 100% below its started value at tt
 (`signoff sim signoff/taper_amp.toml startup_enable --corner tt` on a patched
 copy, schematic), and the same case without the patch gives 42 ns and an
 error below 0.001%.
+
+With the case restarted from the ramp's end state, the planted cut leaves the
+stage 3 tail 100% low at tt, ss_cold and ff_cold and 99.9998% at ss_hot, while
+at ff_hot leakage starts the reference slowly and it ends 8.4% low with no
+settled turn-on (the fault run of `signoff run signoff/taper_amp.toml`,
+extracted core, post rerun on its data).
+
