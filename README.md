@@ -125,15 +125,12 @@ signoff/taper_amp_bias.toml` of the same CI run.
 ### 2.3 Slow, hot crossing
 
 The crossing ss, 125 C, 1.08 V with bcs passives runs as its own configuration,
-signoff/taper_amp_crossing.toml, on the extracted core. Its rows were not
-reached in the CI run above, which was stopped after the amplifier's
-configuration. In `signoff run signoff/taper_amp_crossing.toml` on the first
-drawing, whose sparam figures at the five corners match the final drawing's
-to five digits, the lowest of 30 fixed-seed mismatch samples is 6.59 dB at
-2 GHz and 6.73 dB at 6 GHz against at least 6 dB (met). Its common-mode mu
-with 0.3 nH in the vss return is 0.50 against at least 1 (`signoff sim
-crossings/taper_amp_crossings.toml sparam_vss`, first drawing), which is listed
-as unmet. The other crossings are reported in doc/crossings.md.
+signoff/taper_amp_crossing.toml, on the extracted core. In `signoff run
+signoff/taper_amp_crossing.toml` made by `.ci/run` on a clean clone of commit
+b1f6166, the lowest of 30 fixed-seed mismatch samples is 6.62 dB at 2 GHz and
+6.76 dB at 6 GHz against at least 6 dB (met), and common-mode mu with 0.3 nH
+in the vss return is 0.47 against at least 1, which is listed as unmet. The
+other crossings are reported in doc/crossings.md.
 
 ### 2.4 Drawn core
 
@@ -194,7 +191,7 @@ the core. The rows not met and the parts not
 built yet are listed in signoff/pending, which `make check` prints. Among them
 are common-mode mu of the extracted amplifier with an ideal vss (0.866 at
 worst) and with 0.3 nH in the vss return at ss_hot (0.959) and at the slow,
-hot crossing (0.50), the tail and feed headroom at the slow corners, the thin
+hot crossing (0.47), the tail and feed headroom at the slow corners, the thin
 margin of the 6 GHz drop, the gate and drain networks' layout, the Verilog-A
 model and its rows, the error budget, the datasheet and the model fault.
 
