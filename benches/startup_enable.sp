@@ -10,7 +10,8 @@ rfeed supply feed 0.5
 lfeed feed vdd 1n
 
 * enable low through the ramp, from a 50 ohm driver
-* The dc value of both sources serves the forced operating point alone.
+* The dc value of both sources serves the forced operating point alone. The
+* pwl has three points so that the restart's alter can give it its edge.
 ven enable 0 dc {vdd} pwl(0 0 105u 0 106u 0)
 rdriver enable en 50
 

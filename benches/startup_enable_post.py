@@ -97,13 +97,13 @@ def measure():
     # measured.
     after = time > edge
     settled = edge
-    try:
-        for current in (tail, isupply):
-            final = window_mean(time, current, end - FINAL_S, end)
+    for current in (tail, isupply):
+        final = window_mean(time, current, end - FINAL_S, end)
+        try:
             settled = max(settled, settle_time(time[after], current[after], final,
                                                TOLERANCE * abs(final), edge))
-    except DataError:
-        return figures
+        except DataError:
+            return figures
     return {"turn_on_ns": (settled - edge) * 1e9, **figures}
 
 
