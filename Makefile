@@ -10,10 +10,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The bench posts run as python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim check test layout signoff pending crossings clean
+.PHONY: sim check test layout model signoff pending crossings touchstone clean
 
 # typical corner, while designing
-sim: $(PYTHON)
+sim: $(PYTHON) model
 	signoff sim signoff/taper_amp.toml sparam function --corner tt --samples 0
 
 # tests, then sign-off on every configuration
@@ -32,7 +32,14 @@ test: $(PYTHON)
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ta_core.py
 
-signoff: $(PYTHON) layout
+# behavioural gm cell, continuous-time Verilog-A
+model: build/model/ta_gm_cell.osdi
+
+build/model/ta_gm_cell.osdi: models/ta_gm_cell.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: $(PYTHON) layout model
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
@@ -47,6 +54,12 @@ crossings: $(PYTHON)
 	signoff sim crossings/taper_amp_crossings.toml bias --schematic --samples 0 --corner $(CROSSINGS)
 	signoff sim crossings/taper_amp_crossings.toml sparam sparam_vss noise function enable startup startup_enable \
 	  --samples 0 --corner $(CROSSINGS)
+
+# four-port Touchstone files of the extracted amplifier, outside CI
+touchstone: $(PYTHON) layout model
+	signoff sim signoff/taper_amp.toml sparam --samples 0
+	$(PYTHON) doc/touchstone.py build/signoff/taper_amp.sim.sparam \
+	  "signoff sim sparam of $$(git describe --always --dirty), extracted core"
 
 pending:
 	@echo "Open items (signoff/pending):"

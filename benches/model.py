@@ -1,0 +1,52 @@
+# ==============================================================================
+# model.py  gm-cell model against the extracted amplifier
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from ta_measure import DataError  # noqa: E402
+from ta_model import SimulationError  # noqa: E402
+from ta_model.runs import (COMPARED, environment, fit_core, model_compression,  # noqa: E402
+                           model_sparam, transistor_amplifier)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def main():
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        operating, transistor_db = transistor_amplifier(env, folder)
+        stages, icm = fit_core(env, folder, operating)
+        model_db = model_sparam(env, folder, stages, icm)
+        ip1db = model_compression(env, folder, stages, icm)
+    except (DataError, SimulationError, OSError) as error:
+        sys.exit(f"model.py: {error}")
+
+    # parameters, for the datasheet
+    with open(folder / "parameters.csv", "w") as handle:
+        names = list(stages[1].as_dict())
+        handle.write("stage," + ",".join(names) + "\n")
+        for stage, values in stages.items():
+            handle.write(f"{stage}," + ",".join(f"{values.as_dict()[name]:.6g}" for name in names) + "\n")
+
+    error = np.abs(model_db - transistor_db)
+    for frequency, transistor, model in zip(COMPARED, transistor_db, model_db):
+        label = f"{frequency / 1e9:g}g"
+        print(f"s21_transistor_{label}_db = {transistor:.4f}")
+        print(f"s21_model_{label}_db = {model:.4f}")
+    for stage, values in stages.items():
+        print(f"stage{stage}_gm_ms = {values.gm * 1e3:.4f}")
+        print(f"stage{stage}_cgd_ff = {values.cgd * 1e15:.4f}")
+        print(f"stage{stage}_cn_ff = {values.cn * 1e15:.4f}")
+    print(f"s21_error_db = {error.max():.4f}")
+    print(f"ip1db_dbm = {ip1db:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,116 @@
+# ==============================================================================
+# test_model.py  gm cell fit and compression point checks
+# ==============================================================================
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from ta_measure import DataError
+from ta_model import Stage, compression_point, fit_stage, model_body, power_dbm, stage_currents
+
+FREQUENCY = np.linspace(1e9, 10e9, 10)
+KNOWN = Stage(gm=74e-3, itail=24e-3, cgs=260e-15, cgd=70e-15, cn=73e-15, cdb=143e-15,
+              gds=4.2e-3, rg=1.3)
+
+
+# ------------------------------------------------------------------------------
+# Parameter fit
+# ------------------------------------------------------------------------------
+def test_fit_recovers_known_cell():
+    fitted = fit_stage(FREQUENCY, stage_currents(KNOWN, FREQUENCY), KNOWN.itail)
+    for name, value in KNOWN.as_dict().items():
+        assert getattr(fitted, name) == pytest.approx(value, rel=1e-3), name
+
+
+def test_fit_tells_own_and_cross_feedback_apart():
+    swapped = Stage(**{**KNOWN.as_dict(), "cgd": KNOWN.cn, "cn": KNOWN.cgd})
+    fitted = fit_stage(FREQUENCY, stage_currents(swapped, FREQUENCY), KNOWN.itail)
+    assert fitted.cgd == pytest.approx(KNOWN.cn, rel=1e-3)
+    assert fitted.cn == pytest.approx(KNOWN.cgd, rel=1e-3)
+
+
+def test_fit_sees_doubled_gate_capacitance():
+    doubled = Stage(**{**KNOWN.as_dict(), "cgs": 2 * KNOWN.cgs, "gm": 2 * KNOWN.gm})
+    fitted = fit_stage(FREQUENCY, stage_currents(doubled, FREQUENCY), KNOWN.itail)
+    assert fitted.cgs == pytest.approx(2 * KNOWN.cgs, rel=1e-3)
+    assert fitted.gm == pytest.approx(2 * KNOWN.gm, rel=1e-3)
+
+
+def test_fit_rejects_garbled_currents():
+    currents = stage_currents(KNOWN, FREQUENCY)
+    currents["gate"]["dp"] = currents["gate"]["dp"].copy()
+    currents["gate"]["dp"][3] = np.nan
+    with pytest.raises(DataError):
+        fit_stage(FREQUENCY, currents, KNOWN.itail)
+
+
+def test_fit_rejects_missing_drive_and_short_pin():
+    currents = stage_currents(KNOWN, FREQUENCY)
+    del currents["drain_n"]
+    with pytest.raises(DataError):
+        fit_stage(FREQUENCY, currents, KNOWN.itail)
+    currents = stage_currents(KNOWN, FREQUENCY)
+    currents["drain"]["gn"] = currents["drain"]["gn"][:-1]
+    with pytest.raises(DataError):
+        fit_stage(FREQUENCY, currents, KNOWN.itail)
+
+
+def test_fit_rejects_swapped_gate_sign():
+    # A drive wired the wrong way round gives a negative gm, never a fit.
+    currents = stage_currents(KNOWN, FREQUENCY)
+    currents["gate"] = {pin: -value for pin, value in currents["gate"].items()}
+    with pytest.raises(DataError):
+        fit_stage(FREQUENCY, currents, KNOWN.itail)
+
+
+def test_fit_rejects_dead_tail():
+    with pytest.raises(DataError):
+        fit_stage(FREQUENCY, stage_currents(KNOWN, FREQUENCY), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Compression point
+# ------------------------------------------------------------------------------
+def tanh_gain_db(amplitude):
+    """Fundamental gain of tanh(x) for a sine of the given amplitude."""
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    fundamental = 2 * np.mean(np.tanh(amplitude * np.sin(phase)) * np.sin(phase))
+    return 20 * np.log10(fundamental / amplitude)
+
+
+def test_compression_of_tanh_tone():
+    # The fundamental of a sine through tanh, against the exact root.
+    exact = brentq(lambda a: tanh_gain_db(a) + 1, 0.1, 2.0)
+    amplitudes = np.logspace(-3, 0.5, 60)
+    found = compression_point(power_dbm(amplitudes, 1), [tanh_gain_db(a) for a in amplitudes])[0]
+    assert found == pytest.approx(float(power_dbm(exact, 1)), abs=0.05)
+
+
+def test_compression_shifts_with_stage_gain():
+    # Doubling the input scale moves the point down by 6.02 dB.
+    amplitudes = np.logspace(-3, 0.5, 60)
+    single = compression_point(power_dbm(amplitudes, 1), [tanh_gain_db(a) for a in amplitudes])[0]
+    double = compression_point(power_dbm(amplitudes, 1), [tanh_gain_db(2 * a) for a in amplitudes])[0]
+    assert single - double == pytest.approx(6.02, abs=0.05)
+
+
+def test_power_of_sine():
+    assert float(power_dbm(1.0, 50)) == pytest.approx(10.0, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Model netlist
+# ------------------------------------------------------------------------------
+def test_model_body_swaps_only_the_core():
+    body = model_body(icm=1.1e-3)
+    assert body.startswith(".subckt ta_amp_model ")
+    assert " ta_core_model icm=0.0011\n" in body
+    assert " ta_core\n" not in body
+    assert body.count("ta_line_inductor") == 16
+
+
+def test_model_body_needs_one_core(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt ta_amp a b\nr1 a b 1\n.ends ta_amp\n")
+    with pytest.raises(DataError):
+        model_body(top)

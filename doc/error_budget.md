@@ -1,0 +1,338 @@
+# Error budget of the down-sized line gain
+
+## 1. Scope
+
+The package ta_budget evaluates the line-gain expression of The Design and
+Analysis of Non-Uniform Down-Sized Differential Distributed Amplifiers (Yazdi
+and Heydari), section 3, Eqs. (10) to (12), with the attenuation of one section
+from section 2, Eqs. (6) to (9). It gives the amplifier's differential S21 in
+three loss variants and allocates the loss between the expression's ideal S21
+and the extracted S21, as the Architecture of the tapered distributed
+amplifier asks in section 8. This document states how the expression is
+applied to this design, and where and by how much it departs from an
+ideal-element ladder of the same half circuit.
+
+## 2. Half circuit
+
+The expression and the ladder both describe one side of the differential
+amplifier, with the tails, vgcm and vdd at AC ground. The elements
+are those of the amplifier top and are listed in the table below.
+
+| Element | Stage 1 | Stage 2 | Stage 3 | Unit |
+|---|---|---|---|---|
+| Gate section | 816 | 408 | 204 | pH |
+| Drain section | 892 | 446 | 223 | pH |
+| Gate tap load outside the core (wire) | 10 | 10 | 10 | fF |
+| Drain tap load outside the core (wire and pad) | 84.6 | 48.3 | 28.9 | fF |
+
+Both lines start and end with half-sections, so the gate inductors are 408,
+612, 306 and 102 pH and the drain inductors 446, 669, 334.5 and 111.5 pH. The
+amplifier top rounds the last two drain inductors to 335 and 111 pH. Every line
+inductor has a series resistance of 2 pi (10 GHz) L / 10, so its Q is 10 at
+10 GHz and falls in proportion to frequency below. The pads are cap_cmim squares
+of 7, 5 and 3.5 um at the kit's typical density. The source port is 50 ohm, the
+gate termination 50 ohm, the reverse termination 56 ohm and the load 50 ohm.
+
+Each stage is given per device as gm, Cgs, Cgd, Cn (the neutralisation
+capacitance from gate to the opposite drain), Cdb, gds and rg. In the
+differential mode the opposite drain swings against the own drain, so a gate
+carries Cgs + Cgd + Cn to ground when its drain is quiet, a drain carries
+Cdb + Cgd + Cn, and Cgd - Cn is left bridging gate and drain. The expression
+takes the two shunt loads and leaves the bridge out. The pair's inversion is
+left out too, as in the reference, so the complex gain is positive at low
+frequency.
+
+## 3. Expression
+
+### 3.1 One section
+
+With w the angular frequency, each section has a series arm Z = jwL + R
+and a shunt arm Y, which is jwC on the gate line and gds + jwC on the drain
+line. Its propagation constant is
+theta = sqrt(Z Y), whose real part is the attenuation of Eqs. (6) and (7).
+Its impedance is R0 = Re sqrt(Z / Y), and the gate section's cutoff is
+wc = 2 / sqrt(L C), as in section 2 of the reference.
+
+### 3.2 Line gain
+
+A stage is reached through the whole gate sections before it and half its
+own, and it sends its current out through half its own drain section and the
+whole drain sections after it. Eq. (12) writes this for K = 2, where
+theta / K^n is half of the nth section's theta / K^(n-1). The package
+evaluates the sum below for stages n = 1 to N.
+
+A = P(w) (1/2) sum over n of gm_n sqrt(R0g_n R0d_n) exp(-E_n) / D_n
+
+Here E_n is the gate and drain propagation of stage n, D_n is 1 unless gate
+resistance is included (section 4), and P(w) is the peaking term of Eq. (12),
+sqrt(1 - (w / wout)^2) / (1 - (w / wc1)^2). As printed, wc1 is the first gate
+section's cutoff and wout is K^N wc1.
+
+### 3.3 Forms
+
+Three forms are available. They are listed in the table below.
+
+| Form | Stages | Gate sum | Use |
+|---|---|---|---|
+| stages | each stage and section with its own values | as Eq. (11), up to n - 1 | the default |
+| k2 | stage 1 and section 1, the others as 1/K copies, K = 2 | as Eq. (11), up to n - 1 | Eq. (12) as the reference means it |
+| k2_printed | as k2 | up to N - 1 for every stage | Eq. (12) letter by letter |
+
+The fitted stages are not exact 1/K copies, and the wire loads and pads of
+section 2 do not scale at all, so the default form generalises Eq. (12) in
+three ways. Each stage keeps its own gm and its own sqrt(R0g R0d) inside the
+sum. Each section keeps its own theta, and a stage's half-section is half of
+its own section's theta. The output cutoff K^N wc1 is read as
+wc1 (wcN / wc1)^(N / (N - 1)), which is K^N wc1 for exact copies. For a uniform
+line wout equals wc1, P becomes 1 / sqrt(1 - (w / wc)^2), and the form
+reduces to Eq. (5) with its cutoff term read with the square that Eq. (12)
+carries. With exact 1/K copies the stages and k2 forms agree to rounding,
+which a test checks.
+
+Two places in the printed equations disagree with each other. Eq. (10)
+carries a factor exp(theta_d / 2) that Eq. (12) drops, and the package follows
+Eq. (12). Eq. (12) runs its gate sum to N - 1 for every stage, where Eq. (11),
+from which it is built, runs it to n - 1, and only the n - 1 sum keeps the
+stages in phase on a lossless line. The k2_printed form keeps the printed sum
+so that its cost can be read (section 6.7).
+
+### 3.4 Terminations
+
+The reference assumes lines matched at both ends. The package multiplies A by
+a real termination factor T, which makes the lossless low-frequency limit equal
+that of the terminated circuit, where every tap sits on one node. That limit is
+S21 = 2 Rgt / (Rs + Rgt) (sum of gm) (RL || Rrev) sqrt(Rs / RL). T is 1 for
+matched terminations, and the returned S21 is T A. Frequencies at or above the
+lower of wc1 and wout are refused, since the image parameters have no meaning
+there.
+
+## 4. Loss variants
+
+The three variants let a caller split the loss between lines and devices.
+Their contents are given in the table below.
+
+| Variant | Line inductors | Device elements |
+|---|---|---|
+| ideal | lossless | gm and the shunt loads of section 2 |
+| lines | with series R for Q = 10 at 10 GHz | gm and the shunt loads |
+| devices | with series R | gm, the shunt loads, gds and rg |
+
+The ideal and lines variants are the expression as printed. Gds enters the
+devices variant through Eq. (6). Gate resistance is not in the reference. The
+package puts rg in series with Cgs alone, as the model's gm cell does, with
+Cgd, Cn and the wire load on the tap itself. That gives Cgs the shunt
+admittance jwCgs / (1 + jw rg Cgs) and divides the voltage that reaches gm by
+D = 1 + jw rg Cgs.
+
+## 5. Ladder check
+
+The ladder deck tests/cases/budget_ladder.sp holds the half circuit of section
+2 in ideal L, R, C and VCCS elements, seven times, with these contents. Copy 1
+is ideal, copy 2 has lossy lines, copy 3 adds gds and rg, copy 4 adds the
+Cgd - Cn bridge, copy 5 adds the couplings, choke and line-end loads of the
+amplifier top, and copies 6 and 7 hold gds alone and rg alone on lossy lines.
+The test test_ladder_against_expression in tests/test_budget.py runs it in
+ngspice-45 with one thread and compares. All figures of sections 5 and 6 were
+printed by `build/venv/bin/python -m pytest -q -s tests/test_budget.py -k
+ladder_against`. They come from ideal elements with typed-in stage values,
+neither from the schematic nor from an extracted layout, and no kit device is
+simulated. The stage values, listed in the table below, are near the budget of
+the Architecture of the tapered distributed amplifier, section 4, with Cn a
+little under Cgd, Cdb set near the drain padding's delay match, gm / gds of
+20, and rg guessed for the RF device.
+
+| Stage | gm (mS) | Cgs (fF) | Cgd (fF) | Cn (fF) | Cdb (fF) | gds (mS) | rg (ohm) |
+|---|---|---|---|---|---|---|---|
+| 1 | 60 | 180 | 65 | 62 | 85 | 3 | 6 |
+| 2 | 30 | 92 | 33 | 31 | 44 | 1.5 | 12 |
+| 3 | 15.5 | 47 | 16.5 | 15.5 | 23 | 0.78 | 24 |
+
+With these values the gate cutoffs of the three stages are 19.79, 38.68 and
+74.70 GHz, and wout is 145.14 GHz. The table below compares S21 of the default
+form with the ladder. Differences are taken before rounding.
+
+| Variant | S21 (dB) | 1 GHz | 2 GHz | 6 GHz | 10 GHz |
+|---|---|---|---|---|---|
+| ideal | expression | 8.92 | 8.99 | 9.73 | 11.44 |
+| ideal | ladder | 8.91 | 8.95 | 9.21 | 9.47 |
+| ideal | difference | 0.01 | 0.04 | 0.52 | 1.97 |
+| lines | expression | 9.03 | 8.48 | 8.98 | 10.67 |
+| lines | ladder | 8.85 | 8.86 | 8.91 | 8.81 |
+| lines | difference | 0.18 | -0.38 | 0.07 | 1.86 |
+| devices | expression | 7.37 | 7.43 | 8.25 | 9.87 |
+| devices | ladder | 7.67 | 7.68 | 7.72 | 7.67 |
+| devices | difference | -0.30 | -0.24 | 0.53 | 2.20 |
+
+The test holds the 1 GHz ideal difference within 0.02 dB and each difference
+at 2, 6 and 10 GHz within 0.02 dB of this table, so that a change to the
+expression or the deck shows here. The phase of the expression less that of the
+ladder is 0.4, 2.7 and 8.0 degrees at 2, 6 and 10 GHz for the ideal variant,
+1.0, 5.6 and 11.6 degrees for the lines variant and 0.6, 3.5 and 8.3 degrees
+for the devices variant.
+
+## 6. Where the expression and the ladder differ
+
+The losses that the expression and the ladder give, each variant against the
+one before it, are listed in the table below. The ladder alone gives the
+residual Cgd and the elements outside the expression.
+
+| Loss (dB) | Source | 1 GHz | 2 GHz | 6 GHz | 10 GHz |
+|---|---|---|---|---|---|
+| lines | expression | -0.10 | 0.51 | 0.75 | 0.77 |
+| lines | ladder | 0.06 | 0.08 | 0.30 | 0.66 |
+| devices | expression | 1.66 | 1.04 | 0.73 | 0.80 |
+| devices | ladder | 1.18 | 1.19 | 1.19 | 1.14 |
+| gds alone | expression | 1.66 | 1.04 | 0.67 | 0.64 |
+| gds alone | ladder | 1.18 | 1.17 | 1.09 | 0.91 |
+| rg alone | expression | 0.00 | 0.00 | 0.06 | 0.16 |
+| rg alone | ladder | 0.00 | 0.01 | 0.11 | 0.23 |
+| residual Cgd | ladder | 0.00 | 0.01 | 0.07 | 0.13 |
+| outside the expression | ladder | 0.21 | 0.11 | 0.20 | 0.15 |
+
+### 6.1 Low-frequency limit and terminations
+
+At 1 GHz the ideal expression is 0.01 dB above the ladder. The termination
+factor T is 1.0173, or 0.15 dB, because the reverse termination is 56 ohm and
+the drain line, padded to the gate line's delay, is near 55 ohm, while the
+expression assumes both lines matched. Without T the ideal expression would be
+0.14 dB under the ladder at 1 GHz.
+
+### 6.2 Peaking term and the half-section ends
+
+On a lossless line the stages add in phase, so the ideal expression is its
+low-frequency value times the peaking term P. P is 0.09, 0.83 and 2.54 dB at 2,
+6 and 10 GHz, while the ladder rises only 0.04, 0.30 and 0.56 dB above its
+1 GHz value. This is most of the ideal difference of section 5. P holds the
+line's input at half the source voltage, which needs a source equal to the
+line's image impedance. The plain half-section at the input presents the
+T-end image impedance R0 sqrt(1 - (w / wc1)^2), 43.8 ohm at 10 GHz, to the
+50 ohm port, and that takes back most of the rise. On an image-terminated line
+fed from a source of R0 the first tap rises by 2 / (1 + sqrt(1 - (w / wc1)^2)),
+which is 0.62 dB at 10 GHz against the 2.54 dB of P. P also applies stage 1's
+term to all three stages, although stages 2 and 3 sit below cutoffs of 38.68
+and 74.70 GHz and hardly peak. Eq. (12) divides by 1 - (w / wc)^2 itself, where
+Eq. (5) divides by a square root of its cutoff term. The reflections where sections of different
+cutoff meet are not in the expression either. Part of the phase differences
+of section 5 comes from theta = sqrt(Z Y) itself, whose phase 2 w / wc is the
+short-section value of the image phase 2 asin(w / wc). For stage 1 at 10 GHz
+it is 4.6% short, so the expression leads the ladder.
+
+### 6.3 Line loss at low frequency
+
+The expression puts 0.51 dB of line loss at 2 GHz where the ladder has 0.08 dB.
+The series resistance is fixed, so the inductor Q is 2 at 2 GHz and 1 at
+1 GHz, and theta = sqrt(Z Y) then gives an attenuation per section that holds
+for a long line. The gate line is 0.36 rad long from the input to its end at
+2 GHz, so the series resistance acts against the terminations instead, and
+the current to the gate termination even lifts the taps near the input. The
+lossy R0 = Re sqrt(Z / Y) is also 10% above sqrt(L / C) at 1 GHz, which is why
+the lines variant of the expression is 0.10 dB above its ideal variant there.
+At 10 GHz, where the line is longer and Q is 10, the two agree within 0.11 dB.
+
+### 6.4 Drain conductance
+
+The expression puts 0.64 dB on gds at 10 GHz and the ladder 0.91 dB, and the
+ladder reaches 1.18 dB at 1 GHz. In the expression a stage's current loses only
+to the gds of its own tap (half) and of the taps between it and the load. Where
+the drain line is short against a wavelength, every tap's gds, also those
+behind the stage, shunts the one node that the taps form with the load and the
+reverse termination. That costs 20 log10(1 + 5.28 mS (50 || 56 ohm)), or
+1.13 dB. Below 2 GHz the expression errs the other way, 1.66 dB at 1 GHz.
+There stage 1's gds of 3 mS is 1.6 times the susceptance of its 297 fF drain
+tap, so the drain section's R0 = Re sqrt(Z / Y) falls well under
+sqrt(L / C).
+
+### 6.5 Gate resistance
+
+Gate resistance is not in the reference, and the series form of section 4
+gives 0.06 and 0.16 dB at 6 and 10 GHz against the ladder's 0.11 and 0.23 dB.
+The ladder holds rg in series with Cgs in the same way, so the difference is
+the one of section 6.4 on the gate line. In the expression a stage's gate
+loses only to the shunt conductance of the taps before it, while on a short
+line every tap's conductance, 0.50 mS in all at 6 GHz, loads the one node
+that the taps form with the 25 ohm of source and gate termination. That
+costs 20 log10(1 + 0.50 mS 25 ohm), or 0.11 dB, as in the ladder.
+
+### 6.6 Residual Cgd and the elements outside
+
+The expression has no gate-to-drain element. With Cgd - Cn of 3, 2 and 1 fF
+bridging gate and drain, the ladder loses 0.01, 0.07 and 0.13 dB more at 2, 6
+and 10 GHz, and the allocation takes this term from a model run instead
+(section 7). The 10 pF couplings with their 60 fF plates, the 40 nH choke and
+the 10 and 15 fF line-end loads cost the ladder another 0.11, 0.20 and 0.15 dB
+at 2, 6 and 10 GHz. They are in neither the expression nor the allocation's
+named terms, so they fall in the residual.
+
+### 6.7 The K = 2 form and the printed gate sum
+
+The k2 form, which takes stage 1 as the pattern for all three stages, is
+within 0.07 dB of the default form at 2, 6 and 10 GHz on these values. Its
+differences from the ladder are 0.00, 0.48 and 1.93 dB for the ideal variant,
+-0.41, 0.04 and 1.84 dB for the lines variant and -0.30, 0.49 and 2.17 dB for
+the devices variant. Its termination factor is 1.0016. The k2_printed form
+delays stage 1 by the first two gate sections and stage 2 by the second, so
+the stages leave phase and the total lags the ladder by 10.8, 31.2 and
+49.5 degrees at 2, 6 and 10 GHz for the ideal variant. Its magnitude less the
+ladder's is -0.06, -0.11 and 0.24 dB for the ideal variant, -0.91, -0.99 and
+-0.32 dB for the lines variant and -0.79, -0.60 and -0.17 dB for the devices
+variant. Being out of phase, it happens to
+track the ideal ladder's magnitude better and the lossy ones worse.
+
+## 7. Loss allocation
+
+The function allocate takes, at 2, 6 and 10 GHz, the expression's S21 in its
+three variants, a residual-Cgd term, and S21 of the schematic and the
+extracted transistor amplifier, all in dB. The residual-Cgd term is S21 of a
+model run without Cgd less S21 of the same run with it. The allocated losses,
+all positive when S21 falls, are defined in the table below.
+
+| Figure | Definition |
+|---|---|
+| lines | ideal less lines variant |
+| devices | lines variant less devices variant, plus the residual-Cgd term |
+| cgd | the residual-Cgd term, already inside devices |
+| extraction | schematic less extracted |
+| residual | ideal less lines, devices, extraction and extracted |
+
+The ideal S21 less the lines, devices, extraction and residual figures is
+then the extracted S21, to rounding. The residual is the expression's devices
+variant, less the residual-Cgd term, against the schematic. It therefore holds
+the expression's own error of section 6 (-0.24, 0.53 and 2.20 dB at 2, 6 and
+10 GHz on the ladder's values), the elements outside it of section 6.6, and
+whatever the model leaves of the transistor amplifier. The figures are printed
+as `name = value` lines. budget_residual_db is the largest absolute residual of
+the three frequencies, followed by budget_ideal, budget_lines, budget_devices,
+budget_cgd, budget_extraction, budget_residual and budget_extracted at each
+frequency, named as in budget_lines_2g_db. A NaN, a missing or repeated
+frequency, a frequency other than the three, or lists of unequal length raise
+ValueError.
+
+## 8. Interface
+
+The package's three calls are listed below. Stages are Stage instances or
+dicts with the seven keys, in S, F and ohm. A non-positive gm, Cgs, Cgd or
+Cdb, a negative Cn, gds or rg, a NaN, or lines and taps whose count differs
+from the stages' raise ValueError. Cn may be zero for a pair without
+neutralisation.
+
+```python
+line_gain(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS,
+          variant="ideal", form="stages")
+    # LineGain with .s21, .s21_db, .expression (A) and .termination (T)
+budget_s21_db(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS,
+              form="stages")
+    # {"ideal": dB, "lines": dB, "devices": dB}
+allocate(frequency, ideal_db, lines_db, devices_db, cgd_db, schematic_db, extracted_db)
+    # Allocation with .figures(), .table() and .worst_residual
+```
+
+A model bench would call them as in the example below.
+
+```python
+from ta_budget import FREQUENCIES, allocate, budget_s21_db
+
+s21_db = budget_s21_db(FREQUENCIES, stages)
+allocation = allocate(FREQUENCIES, s21_db["ideal"], s21_db["lines"], s21_db["devices"],
+                      cgd_db, schematic_db, extracted_db)
+print(allocation.table(), end="")
+```
