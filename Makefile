@@ -29,8 +29,13 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # core layout from the kit's PCells
+# The kit's PCells write a fixed file in the temp folder, so each drawing
+# gets a folder of its own for builds that run side by side.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ta_core.py
+	@mkdir -p build
+	temporary=$$(mktemp -d -p $(CURDIR)/build) && \
+	TMPDIR=$$temporary KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ta_core.py; \
+	status=$$?; rm -rf $$temporary; exit $$status
 
 # behavioural gm cell, continuous-time Verilog-A
 model: build/model/ta_gm_cell.osdi

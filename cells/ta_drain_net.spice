@@ -22,10 +22,12 @@ xpad2n d2n middle2 cap_cmim w=5u l=5u
 xpad3p d3p middle3 cap_cmim w=3.5u l=3.5u
 xpad3n d3n middle3 cap_cmim w=3.5u l=3.5u
 
-* common-mode dampers, 80, 160 and 320 ohm, each near 1/(2 w C) at 15 GHz
-xdamper1 middle1 vss vss rppd w=4u l=0.96u
-xdamper2 middle2 vss vss rppd w=4u l=2.19u
-xdamper3 middle3 vss vss rppd w=4u l=4.65u
+* common-mode dampers, 65, 127 and 252 ohm with wcs rppd at 27 C
+* Below 1/(2 w C) at 15 GHz, which damps the common-mode resonance with
+* 0.3 nH in the vss return at ss_hot, where 1.4 times these left mu at 0.96.
+xdamper1 middle1 vss vss rppd w=4u l=0.67u
+xdamper2 middle2 vss vss rppd w=4u l=1.53u
+xdamper3 middle3 vss vss rppd w=4u l=3.25u
 
 * output couplings, 10 pF
 xcoutp1 doutp outp cap_cmim w=57.7u l=57.7u

@@ -41,9 +41,12 @@ figures from `signoff run signoff/taper_amp_bias.toml` on the schematic.
    * - R2
      - A gm cell without Cgd is 1.0 to 2.1 dB high at 6 and 10 GHz.
      - serious
-     - The Verilog-A cell will carry Cgd from the same block simulation.
-     - Not built yet. The model bench and its planted fault are listed as
-       pending.
+     - The Verilog-A cell carries the own-side Cgd and the cross-coupled
+       neutralisation capacitance as separate elements, both fitted from one
+       drain driven at a time in the block simulation.
+     - model s21_error_db at every corner (0.27 to 0.34 dB on the extracted
+       core), and the planted fault model_cgd_dropped, which moves the error
+       to 2.36 dB at tt.
    * - R3
      - At ss, wcs, 1.08 V and 125 C the stack has no headroom, and
        long-channel reference devices break gm tracking.

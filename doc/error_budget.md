@@ -257,8 +257,7 @@ costs 20 log10(1 + 0.50 mS 25 ohm), or 0.11 dB, as in the ladder.
 
 The expression has no gate-to-drain element. With Cgd - Cn of 3, 2 and 1 fF
 bridging gate and drain, the ladder loses 0.01, 0.07 and 0.13 dB more at 2, 6
-and 10 GHz, and the allocation takes this term from a model run instead
-(section 7). The 10 pF couplings with their 60 fF plates, the 40 nH choke and
+and 10 GHz, and the allocation takes this term from the ladder (section 7). The 10 pF couplings with their 60 fF plates, the 40 nH choke and
 the 10 and 15 fF line-end loads cost the ladder another 0.11, 0.20 and 0.15 dB
 at 2, 6 and 10 GHz. They are in neither the expression nor the allocation's
 named terms, so they fall in the residual.
@@ -280,40 +279,47 @@ track the ideal ladder's magnitude better and the lossy ones worse.
 
 ## 7. Loss allocation
 
-The function allocate takes, at 2, 6 and 10 GHz, the expression's S21 in its
-three variants, a residual-Cgd term, and S21 of the schematic and the
-extracted transistor amplifier, all in dB. The residual-Cgd term is S21 of a
-model run without Cgd less S21 of the same run with it. The allocated losses,
-all positive when S21 falls, are defined in the table below.
+Because the printed expression misses the ladder by up to 2.2 dB at 10 GHz,
+the loss is allocated along the ladder, and the expression's own error is the
+first step. ta_budget.ladder solves the same half circuit as the deck of
+section 5 by nodal analysis in numpy, in four variants (ideal, lines, devices
+and bridge, the last with the Cgd - Cn bridge), and a test holds it within
+0.001 dB of the ngspice deck. The command bench benches/budget.py fits the
+stages on the schematic core at the corner (the same block simulation as the
+model bench), reads the kit's gate and reverse terminations at the corner
+from an operating point of the two rppd devices, and passes the results to
+allocate. The steps, all positive when S21 falls, are defined in the table
+below.
 
 | Figure | Definition |
 |---|---|
-| lines | ideal less lines variant |
-| devices | lines variant less devices variant, plus the residual-Cgd term |
-| cgd | the residual-Cgd term, already inside devices |
-| extraction | schematic less extracted |
-| residual | ideal less lines, devices, extraction and extracted |
+| ideal | S21 of the printed expression, design terminations |
+| expression | the expression less the ideal ladder, both with the design terminations |
+| resistors | the ideal ladder with the design terminations less the same ladder with the corner's |
+| lines | the ideal ladder less the ladder with line loss, corner terminations |
+| devices | the ladder with line loss less the ladder with gds, rg and the bridge |
+| cgd | the ladder with gds and rg less the ladder with the bridge, already inside devices |
+| residual | the ladder with the bridge less the schematic S21 |
+| extraction | the schematic S21 less the extracted S21 |
 
-The ideal S21 less the lines, devices, extraction and residual figures is
-then the extracted S21, to rounding. The residual is the expression's devices
-variant, less the residual-Cgd term, against the schematic. It therefore holds
-the expression's own error of section 6 (-0.24, 0.53 and 2.20 dB at 2, 6 and
-10 GHz on the ladder's values), the elements outside it of section 6.6, and
-whatever the model leaves of the transistor amplifier. The figures are printed
-as `name = value` lines. budget_residual_db is the largest absolute residual of
-the three frequencies, followed by budget_ideal, budget_lines, budget_devices,
-budget_cgd, budget_extraction, budget_residual and budget_extracted at each
-frequency, named as in budget_lines_2g_db. A NaN, a missing or repeated
-frequency, a frequency other than the three, or lists of unequal length raise
-ValueError.
+The ideal figure less the expression, resistors, lines, devices, residual and
+extraction figures is the extracted S21, to rounding. The residual holds what
+lies outside the half circuit: the couplings and their plates, the choke, the
+line-end wire loads, the kit's rppd and cap_cmim in place of ideal elements,
+and what the fitted cells leave of the transistors. budget_residual_db is the
+largest absolute residual of the three frequencies, and the project holds it
+to 1 dB. It is followed by budget_ideal, budget_expression, budget_resistors,
+budget_lines, budget_devices, budget_cgd, budget_residual, budget_extraction
+and budget_extracted at each frequency, named as in budget_lines_2g_db. A NaN,
+a missing or repeated frequency, a frequency other than the three, or lists
+of unequal length raise ValueError.
 
 ## 8. Interface
 
-The package's three calls are listed below. Stages are Stage instances or
-dicts with the seven keys, in S, F and ohm. A non-positive gm, Cgs, Cgd or
-Cdb, a negative Cn, gds or rg, a NaN, or lines and taps whose count differs
-from the stages' raise ValueError. Cn may be zero for a pair without
-neutralisation.
+The package's calls are listed below. Stages are Stage instances or dicts with
+the seven keys, in S, F and ohm. A non-positive gm, Cgs, Cgd or Cdb, a
+negative Cn, gds or rg, a NaN, or lines and taps whose count differs from the
+stages' raise ValueError. Cn may be zero for a pair without neutralisation.
 
 ```python
 line_gain(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS,
@@ -322,17 +328,12 @@ line_gain(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATION
 budget_s21_db(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS,
               form="stages")
     # {"ideal": dB, "lines": dB, "devices": dB}
-allocate(frequency, ideal_db, lines_db, devices_db, cgd_db, schematic_db, extracted_db)
+ladder_s21(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS,
+           variant="devices")
+    # complex S21 of the ideal-element half circuit
+ladder_s21_db(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS)
+    # {"ideal": dB, "lines": dB, "devices": dB, "bridge": dB}
+allocate(frequency, expression_db, ideal_db, corner_db, lines_db, devices_db, bridge_db,
+         schematic_db, extracted_db)
     # Allocation with .figures(), .table() and .worst_residual
-```
-
-A model bench would call them as in the example below.
-
-```python
-from ta_budget import FREQUENCIES, allocate, budget_s21_db
-
-s21_db = budget_s21_db(FREQUENCIES, stages)
-allocation = allocate(FREQUENCIES, s21_db["ideal"], s21_db["lines"], s21_db["devices"],
-                      cgd_db, schematic_db, extracted_db)
-print(allocation.table(), end="")
 ```
