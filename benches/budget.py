@@ -2,21 +2,21 @@
 # budget.py  Error budget of the gain, reconciled with the extracted S21
 # ==============================================================================
 import sys
-from dataclasses import replace
+from dataclasses import fields, replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from ta_budget import (DESIGN_TERMINATIONS, allocate, ladder_s21_db,  # noqa: E402
+from ta_budget import (DESIGN_TERMINATIONS, Stage, allocate, ladder_s21_db,  # noqa: E402
                        line_gain)
 from ta_measure import DataError  # noqa: E402
 from ta_model import SimulationError, run_ngspice  # noqa: E402
 from ta_model.runs import (COMPARED, SCHEMATIC, environment, fit_core, printed,  # noqa: E402
                            transistor_amplifier)
 
-EXPRESSION_FIELDS = ("gm", "cgs", "cgd", "cn", "cdb", "gds", "rg")
+EXPRESSION_FIELDS = [field.name for field in fields(Stage)]
 TEST_CURRENT = 1e-3
 
 

@@ -44,9 +44,9 @@ figures from `signoff run signoff/taper_amp_bias.toml` on the schematic.
      - The Verilog-A cell carries the own-side Cgd and the cross-coupled
        neutralisation capacitance as separate elements, both fitted from one
        drain driven at a time in the block simulation.
-     - model s21_error_db at every corner (0.27 to 0.34 dB on the extracted
-       core), and the planted fault model_cgd_dropped, which moves the error
-       to 2.36 dB at tt.
+     - model s21_error_db at every corner, 0.27 to 0.34 dB against the
+       extracted amplifier in the `.ci/run` of 3086e35, and the planted fault
+       model_cgd_dropped, which moves it to 1.75 to 2.94 dB in the same run.
    * - R3
      - At ss, wcs, 1.08 V and 125 C the stack has no headroom, and
        long-channel reference devices break gm tracking.

@@ -89,6 +89,7 @@ layout` now gives each drawing a temporary folder of its own, and the
 common-mode dampers were shortened after that run, which met the mu row with
 0.3 nH in the vss return. The release was not run again on this revision.
 
-`signoff run` ends SIGNOFF OPEN for the amplifier, its bias configuration and
-the crossing, and SIGNOFF PASS for the core, with the rows not met and the
-parts not built yet listed in signoff/pending, which `make check` prints.
+In `.ci/run` on a clean clone of 3086e35, `signoff run` ended SIGNOFF OPEN for
+the amplifier, its bias configuration and the crossing, and SIGNOFF PASS for
+the core, with all four planted faults caught. The rows not met and the parts
+not built yet are listed in signoff/pending, which `make check` prints.

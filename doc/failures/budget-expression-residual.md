@@ -15,5 +15,6 @@ moves both terminations and which the budget took at the design values.
 **Fix.** The expression's own error against the ladder is now the first step
 of the allocation, the lines, devices and residual Cgd are taken along the
 ladder, and the terminations are read from the kit's rppd at the corner as a
-step of their own. The residual is 0.59 to 0.82 dB at every corner, held to
-1 dB by a project row.
+step of their own. The residual is 0.59 to 0.82 dB over the five corners in
+the `.ci/run` of 3086e35 (schematic core fit, schematic and extracted
+amplifier), held to 1 dB by a project row.

@@ -9,5 +9,6 @@ ss_cold`). The other four corners ran.
 the gm-cell amplifier, does not converge in the kit's rppd model at -40 C.
 
 **Fix.** The compression deck runs with `method=gear`. The small-signal gain of
-the sweep still equals the model's Sdd21 at 6 GHz to 0.001 dB at tt, and the
-sweep runs at every corner.
+the sweep still equals the model's Sdd21 at 6 GHz to 0.001 dB at tt (`signoff sim
+signoff/taper_amp.toml model --corner tt`, extracted core), and the sweep runs
+at every corner in the `.ci/run` of 3086e35.
