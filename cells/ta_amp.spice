@@ -20,28 +20,30 @@ xcore g1p g1n g2p g2n g3p g3n d1p d1n d2p d2n d3p d3n igcm en vdd vss ta_core
 xdrain dinp dinn d1p d1n d2p d2n d3p d3n doutp doutn outp outn vdd vss ta_drain_net
 
 * ------------------------------------------------------------------------------
-* Gate lines, sections 816p, 408p, 204p
+* Gate lines, sections 979p, 490p, 245p
 * ------------------------------------------------------------------------------
-xlgp0 ginp g1p ta_line_inductor l=408p
-xlgp1 g1p g2p ta_line_inductor l=612p
-xlgp2 g2p g3p ta_line_inductor l=306p
-xlgp3 g3p gendp ta_line_inductor l=102p
-xlgn0 ginn g1n ta_line_inductor l=408p
-xlgn1 g1n g2n ta_line_inductor l=612p
-xlgn2 g2n g3n ta_line_inductor l=306p
-xlgn3 g3n gendn ta_line_inductor l=102p
+* 1.2 times the 50 ohm sections (816p, 408p, 204p), about 55 ohm: the lower
+* cutoff lifts the gain towards 12 GHz against the loss of Q = 10 lines.
+xlgp0 ginp g1p ta_line_inductor l=490p
+xlgp1 g1p g2p ta_line_inductor l=734p
+xlgp2 g2p g3p ta_line_inductor l=367p
+xlgp3 g3p gendp ta_line_inductor l=122p
+xlgn0 ginn g1n ta_line_inductor l=490p
+xlgn1 g1n g2n ta_line_inductor l=734p
+xlgn2 g2n g3n ta_line_inductor l=367p
+xlgn3 g3n gendn ta_line_inductor l=122p
 
 * ------------------------------------------------------------------------------
-* Drain lines, sections 892p, 446p, 223p, padded to the gate delay
+* Drain lines, sections 1070p, 535p, 268p, padded to the gate delay
 * ------------------------------------------------------------------------------
-xldp0 dinp d1p ta_line_inductor l=446p
-xldp1 d1p d2p ta_line_inductor l=669p
-xldp2 d2p d3p ta_line_inductor l=335p
-xldp3 d3p doutp ta_line_inductor l=111p
-xldn0 dinn d1n ta_line_inductor l=446p
-xldn1 d1n d2n ta_line_inductor l=669p
-xldn2 d2n d3n ta_line_inductor l=335p
-xldn3 d3n doutn ta_line_inductor l=111p
+xldp0 dinp d1p ta_line_inductor l=535p
+xldp1 d1p d2p ta_line_inductor l=803p
+xldp2 d2p d3p ta_line_inductor l=402p
+xldp3 d3p doutp ta_line_inductor l=133p
+xldn0 dinn d1n ta_line_inductor l=535p
+xldn1 d1n d2n ta_line_inductor l=803p
+xldn2 d2n d3n ta_line_inductor l=402p
+xldn3 d3n doutn ta_line_inductor l=133p
 
 * chokes
 xchokep doutp vdd ta_choke

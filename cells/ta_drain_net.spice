@@ -22,12 +22,13 @@ xpad2n d2n middle2 cap_cmim w=5u l=5u
 xpad3p d3p middle3 cap_cmim w=3.5u l=3.5u
 xpad3n d3n middle3 cap_cmim w=3.5u l=3.5u
 
-* common-mode dampers, 65, 127 and 252 ohm with wcs rppd at 27 C
+* common-mode dampers, 75, 149 and 296 ohm with wcs rppd at 27 C
 * Below 1/(2 w C) at 15 GHz, which damps the common-mode resonance with
-* 0.3 nH in the vss return at ss_hot, where 1.4 times these left mu at 0.96.
-xdamper1 middle1 vss vss rppd w=4u l=0.67u
-xdamper2 middle2 vss vss rppd w=4u l=1.53u
-xdamper3 middle3 vss vss rppd w=4u l=3.25u
+* 0.3 nH in the vss return. The slow, hot crossing with bcs passives sets
+* the length: 0.83 and 1.25 times it leave mu there at 0.998 and 1.005.
+xdamper1 middle1 vss vss rppd w=4u l=0.80u
+xdamper2 middle2 vss vss rppd w=4u l=1.84u
+xdamper3 middle3 vss vss rppd w=4u l=3.90u
 
 * output couplings, 10 pF
 xcoutp1 doutp outp cap_cmim w=57.7u l=57.7u

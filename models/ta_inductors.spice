@@ -5,7 +5,7 @@
 * line inductor, Q = 10 at 10 GHz
 .subckt ta_line_inductor a b l=100p
 lseries a mid {l}
-rseries mid b {6.2832e9*l/10}
+rseries mid b {6.2832e10*l/10}
 .ends ta_line_inductor
 
 * choke, 40 nH, Q = 20 at 1 GHz

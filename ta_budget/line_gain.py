@@ -33,8 +33,8 @@ class Stage:
 @dataclass(frozen=True)
 class Lines:
     """Full line sections, tap loads outside the core and the inductor Q."""
-    gate: tuple = (816e-12, 408e-12, 204e-12)
-    drain: tuple = (892e-12, 446e-12, 223e-12)
+    gate: tuple = (979e-12, 490e-12, 245e-12)
+    drain: tuple = (1070e-12, 535e-12, 268e-12)
     gate_taps: tuple = (10e-15, 10e-15, 10e-15)           # wire loads
     drain_taps: tuple = (84.6e-15, 48.3e-15, 28.9e-15)    # wire loads and pads
     q: float = 10.0

@@ -225,9 +225,9 @@ LADDER_VECTORS = {"ideal": "v(dout1)", "lines": "v(dout2)", "devices": "v(dout3)
 # down-sized line gain, section 5. They are the expression's own error, pinned
 # so that the document and the code cannot part.
 LADDER_DIFFERENCE = {
-    "ideal": {2e9: 0.04, 6e9: 0.52, 10e9: 1.97},
-    "lines": {2e9: -0.38, 6e9: 0.07, 10e9: 1.86},
-    "devices": {2e9: -0.24, 6e9: 0.53, 10e9: 2.20},
+    "ideal": {2e9: -0.01, 6e9: 0.13, 10e9: 1.48},
+    "lines": {2e9: -0.49, 6e9: -0.30, 10e9: 1.50},
+    "devices": {2e9: -0.39, 6e9: 0.16, 10e9: 1.89},
 }
 PINNED = 0.02
 LOW_FREQUENCY = 0.02

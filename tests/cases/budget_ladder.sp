@@ -8,8 +8,8 @@
 .param gm3=15.5m cgs3=47f  cgd3=16.5f cn3=15.5f cdb3=23f gds3=0.78m rg3=24
 
 * lines, full sections and tap loads
-.param lg1=816p lg2=408p lg3=204p
-.param ld1=892p ld2=446p ld3=223p
+.param lg1=979p lg2=490p lg3=245p
+.param ld1=1070p ld2=535p ld3=268p
 .param tg1=10f  tg2=10f  tg3=10f
 .param td1=84.6f td2=48.3f td3=28.9f
 .param q=10 fq=10g
