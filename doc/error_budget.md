@@ -20,14 +20,18 @@ are those of the amplifier top and are listed in the table below.
 
 | Element | Stage 1 | Stage 2 | Stage 3 | Unit |
 |---|---|---|---|---|
-| Gate section | 816 | 408 | 204 | pH |
-| Drain section | 892 | 446 | 223 | pH |
+| Gate section | 979 | 490 | 245 | pH |
+| Drain section | 1070 | 535 | 268 | pH |
 | Gate tap load outside the core (wire) | 10 | 10 | 10 | fF |
 | Drain tap load outside the core (wire and pad) | 84.6 | 48.3 | 28.9 | fF |
 
-Both lines start and end with half-sections, so the gate inductors are 408,
-612, 306 and 102 pH and the drain inductors 446, 669, 334.5 and 111.5 pH. The
-amplifier top rounds the last two drain inductors to 335 and 111 pH. Every line
+The sections are 1.2 times the 50 ohm sections of the Architecture of the
+tapered distributed amplifier, section 2 (816, 408 and 204 pH on the gate
+line), which lowers the cutoffs and lifts the gain towards 12 GHz against the
+line loss. Both lines start and end with half-sections, so the gate inductors
+are 489.5, 734.5, 367.5 and 122.5 pH and the drain inductors 535, 802.5, 401.5
+and 134 pH. The amplifier top rounds them to 490, 734, 367 and 122 pH and to
+535, 803, 402 and 133 pH. Every line
 inductor has a series resistance of 2 pi (10 GHz) L / 10, so its Q is 10 at
 10 GHz and falls in proportion to frequency below. The pads are cap_cmim squares
 of 7, 5 and 3.5 um at the kit's typical density. The source port is 50 ohm, the
@@ -147,28 +151,28 @@ little under Cgd, Cdb set near the drain padding's delay match, gm / gds of
 | 2 | 30 | 92 | 33 | 31 | 44 | 1.5 | 12 |
 | 3 | 15.5 | 47 | 16.5 | 15.5 | 23 | 0.78 | 24 |
 
-With these values the gate cutoffs of the three stages are 19.79, 38.68 and
-74.70 GHz, and wout is 145.14 GHz. The table below compares S21 of the default
+With these values the gate cutoffs of the three stages are 18.07, 35.29 and
+68.17 GHz, and wout is 132.40 GHz. The table below compares S21 of the default
 form with the ladder. Differences are taken before rounding.
 
 | Variant | S21 (dB) | 1 GHz | 2 GHz | 6 GHz | 10 GHz |
 |---|---|---|---|---|---|
-| ideal | expression | 8.92 | 8.99 | 9.73 | 11.44 |
-| ideal | ladder | 8.91 | 8.95 | 9.21 | 9.47 |
-| ideal | difference | 0.01 | 0.04 | 0.52 | 1.97 |
-| lines | expression | 9.03 | 8.48 | 8.98 | 10.67 |
-| lines | ladder | 8.85 | 8.86 | 8.91 | 8.81 |
-| lines | difference | 0.18 | -0.38 | 0.07 | 1.86 |
-| devices | expression | 7.37 | 7.43 | 8.25 | 9.87 |
-| devices | ladder | 7.67 | 7.68 | 7.72 | 7.67 |
-| devices | difference | -0.30 | -0.24 | 0.53 | 2.20 |
+| ideal | expression | 8.93 | 9.01 | 9.91 | 12.05 |
+| ideal | ladder | 8.93 | 9.02 | 9.78 | 10.57 |
+| ideal | difference | -0.00 | -0.01 | 0.13 | 1.48 |
+| lines | expression | 8.96 | 8.42 | 9.08 | 11.21 |
+| lines | ladder | 8.85 | 8.91 | 9.38 | 9.71 |
+| lines | difference | 0.11 | -0.49 | -0.30 | 1.50 |
+| devices | expression | 7.24 | 7.32 | 8.29 | 10.33 |
+| devices | ladder | 7.66 | 7.71 | 8.13 | 8.44 |
+| devices | difference | -0.42 | -0.39 | 0.16 | 1.89 |
 
 The test holds the 1 GHz ideal difference within 0.02 dB and each difference
 at 2, 6 and 10 GHz within 0.02 dB of this table, so that a change to the
 expression or the deck shows here. The phase of the expression less that of the
-ladder is 0.4, 2.7 and 8.0 degrees at 2, 6 and 10 GHz for the ideal variant,
-1.0, 5.6 and 11.6 degrees for the lines variant and 0.6, 3.5 and 8.3 degrees
-for the devices variant.
+ladder is -1.3, -0.6 and 7.5 degrees at 2, 6 and 10 GHz for the ideal
+variant, -0.6, 2.7 and 11.3 degrees for the lines variant and -0.9, 1.0 and
+8.1 degrees for the devices variant.
 
 ## 6. Where the expression and the ladder differ
 
@@ -178,66 +182,68 @@ residual Cgd and the elements outside the expression.
 
 | Loss (dB) | Source | 1 GHz | 2 GHz | 6 GHz | 10 GHz |
 |---|---|---|---|---|---|
-| lines | expression | -0.10 | 0.51 | 0.75 | 0.77 |
-| lines | ladder | 0.06 | 0.08 | 0.30 | 0.66 |
-| devices | expression | 1.66 | 1.04 | 0.73 | 0.80 |
-| devices | ladder | 1.18 | 1.19 | 1.19 | 1.14 |
-| gds alone | expression | 1.66 | 1.04 | 0.67 | 0.64 |
-| gds alone | ladder | 1.18 | 1.17 | 1.09 | 0.91 |
-| rg alone | expression | 0.00 | 0.00 | 0.06 | 0.16 |
-| rg alone | ladder | 0.00 | 0.01 | 0.11 | 0.23 |
-| residual Cgd | ladder | 0.00 | 0.01 | 0.07 | 0.13 |
-| outside the expression | ladder | 0.21 | 0.11 | 0.20 | 0.15 |
+| lines | expression | -0.03 | 0.59 | 0.83 | 0.85 |
+| lines | ladder | 0.08 | 0.11 | 0.40 | 0.86 |
+| devices | expression | 1.72 | 1.10 | 0.79 | 0.87 |
+| devices | ladder | 1.19 | 1.20 | 1.25 | 1.26 |
+| gds alone | expression | 1.72 | 1.10 | 0.73 | 0.69 |
+| gds alone | ladder | 1.19 | 1.19 | 1.14 | 1.01 |
+| rg alone | expression | -0.00 | 0.00 | 0.06 | 0.17 |
+| rg alone | ladder | 0.00 | 0.01 | 0.11 | 0.25 |
+| residual Cgd | ladder | 0.00 | 0.01 | 0.07 | 0.14 |
+| outside the expression | ladder | 0.17 | 0.08 | 0.17 | 0.16 |
 
 ### 6.1 Low-frequency limit and terminations
 
-At 1 GHz the ideal expression is 0.01 dB above the ladder. The termination
-factor T is 1.0173, or 0.15 dB, because the reverse termination is 56 ohm and
-the drain line, padded to the gate line's delay, is near 55 ohm, while the
-expression assumes both lines matched. Without T the ideal expression would be
-0.14 dB under the ladder at 1 GHz.
+At 1 GHz the ideal expression is within 0.01 dB of the ladder. The
+termination factor T is 0.9286, or -0.64 dB. The expression takes each stage's
+current into the lines' own impedance, which is near 56 ohm on the gate line
+and 60 ohm on the drain line with the lengthened sections, while at low
+frequency the taps sit on the 50 ohm gate termination and on the 56 ohm
+reverse termination in parallel with the load. Without T the ideal expression
+would be 0.64 dB above the ladder at 1 GHz.
 
 ### 6.2 Peaking term and the half-section ends
 
 On a lossless line the stages add in phase, so the ideal expression is its
-low-frequency value times the peaking term P. P is 0.09, 0.83 and 2.54 dB at 2,
-6 and 10 GHz, while the ladder rises only 0.04, 0.30 and 0.56 dB above its
+low-frequency value times the peaking term P. P is 0.11, 1.01 and 3.15 dB at 2,
+6 and 10 GHz, while the ladder rises only 0.09, 0.85 and 1.64 dB above its
 1 GHz value. This is most of the ideal difference of section 5. P holds the
 line's input at half the source voltage, which needs a source equal to the
 line's image impedance. The plain half-section at the input presents the
-T-end image impedance R0 sqrt(1 - (w / wc1)^2), 43.8 ohm at 10 GHz, to the
+T-end image impedance R0 sqrt(1 - (w / wc1)^2), 46.3 ohm at 10 GHz, to the
 50 ohm port, and that takes back most of the rise. On an image-terminated line
 fed from a source of R0 the first tap rises by 2 / (1 + sqrt(1 - (w / wc1)^2)),
-which is 0.62 dB at 10 GHz against the 2.54 dB of P. P also applies stage 1's
-term to all three stages, although stages 2 and 3 sit below cutoffs of 38.68
-and 74.70 GHz and hardly peak. Eq. (12) divides by 1 - (w / wc)^2 itself, where
+which is 0.76 dB at 10 GHz against the 3.15 dB of P. P also applies stage 1's
+term to all three stages, although stages 2 and 3 sit below cutoffs of 35.29
+and 68.17 GHz and peak less. Eq. (12) divides by 1 - (w / wc)^2 itself, where
 Eq. (5) divides by a square root of its cutoff term. The reflections where sections of different
 cutoff meet are not in the expression either. Part of the phase differences
 of section 5 comes from theta = sqrt(Z Y) itself, whose phase 2 w / wc is the
 short-section value of the image phase 2 asin(w / wc). For stage 1 at 10 GHz
-it is 4.6% short, so the expression leads the ladder.
+it is 5.6% short, so the expression leads the ladder.
 
 ### 6.3 Line loss at low frequency
 
-The expression puts 0.51 dB of line loss at 2 GHz where the ladder has 0.08 dB.
+The expression puts 0.59 dB of line loss at 2 GHz where the ladder has 0.11 dB.
 The series resistance is fixed, so the inductor Q is 2 at 2 GHz and 1 at
 1 GHz, and theta = sqrt(Z Y) then gives an attenuation per section that holds
-for a long line. The gate line is 0.36 rad long from the input to its end at
+for a long line. The gate line is 0.39 rad long from the input to its end at
 2 GHz, so the series resistance acts against the terminations instead, and
 the current to the gate termination even lifts the taps near the input. The
 lossy R0 = Re sqrt(Z / Y) is also 10% above sqrt(L / C) at 1 GHz, which is why
-the lines variant of the expression is 0.10 dB above its ideal variant there.
-At 10 GHz, where the line is longer and Q is 10, the two agree within 0.11 dB.
+the lines variant of the expression is 0.03 dB above its ideal variant there.
+At 10 GHz, where the line is longer and Q is 10, the two agree within 0.01 dB.
 
 ### 6.4 Drain conductance
 
-The expression puts 0.64 dB on gds at 10 GHz and the ladder 0.91 dB, and the
-ladder reaches 1.18 dB at 1 GHz. In the expression a stage's current loses only
+The expression puts 0.69 dB on gds at 10 GHz and the ladder 1.01 dB, and the
+ladder reaches 1.19 dB at 1 GHz. In the expression a stage's current loses only
 to the gds of its own tap (half) and of the taps between it and the load. Where
 the drain line is short against a wavelength, every tap's gds, also those
 behind the stage, shunts the one node that the taps form with the load and the
 reverse termination. That costs 20 log10(1 + 5.28 mS (50 || 56 ohm)), or
-1.13 dB. Below 2 GHz the expression errs the other way, 1.66 dB at 1 GHz.
+1.13 dB. Below 2 GHz the expression errs the other way, 1.72 dB at 1 GHz.
 There stage 1's gds of 3 mS is 1.6 times the susceptance of its 297 fF drain
 tap, so the drain section's R0 = Re sqrt(Z / Y) falls well under
 sqrt(L / C).
@@ -245,7 +251,7 @@ sqrt(L / C).
 ### 6.5 Gate resistance
 
 Gate resistance is not in the reference, and the series form of section 4
-gives 0.06 and 0.16 dB at 6 and 10 GHz against the ladder's 0.11 and 0.23 dB.
+gives 0.06 and 0.17 dB at 6 and 10 GHz against the ladder's 0.11 and 0.25 dB.
 The ladder holds rg in series with Cgs in the same way, so the difference is
 the one of section 6.4 on the gate line. In the expression a stage's gate
 loses only to the shunt conductance of the taps before it, while on a short
@@ -256,30 +262,30 @@ costs 20 log10(1 + 0.50 mS 25 ohm), or 0.11 dB, as in the ladder.
 ### 6.6 Residual Cgd and the elements outside
 
 The expression has no gate-to-drain element. With Cgd - Cn of 3, 2 and 1 fF
-bridging gate and drain, the ladder loses 0.01, 0.07 and 0.13 dB more at 2, 6
+bridging gate and drain, the ladder loses 0.01, 0.07 and 0.14 dB more at 2, 6
 and 10 GHz, and the allocation takes this term from the ladder (section 7). The 10 pF couplings with their 60 fF plates, the 40 nH choke and
-the 10 and 15 fF line-end loads cost the ladder another 0.11, 0.20 and 0.15 dB
+the 10 and 15 fF line-end loads cost the ladder another 0.08, 0.17 and 0.16 dB
 at 2, 6 and 10 GHz. They are in neither the expression nor the allocation's
 named terms, so they fall in the residual.
 
 ### 6.7 The K = 2 form and the printed gate sum
 
 The k2 form, which takes stage 1 as the pattern for all three stages, is
-within 0.07 dB of the default form at 2, 6 and 10 GHz on these values. Its
-differences from the ladder are 0.00, 0.48 and 1.93 dB for the ideal variant,
--0.41, 0.04 and 1.84 dB for the lines variant and -0.30, 0.49 and 2.17 dB for
-the devices variant. Its termination factor is 1.0016. The k2_printed form
+within 0.06 dB of the default form at 2, 6 and 10 GHz on these values. Its
+differences from the ladder are -0.05, 0.09 and 1.45 dB for the ideal variant,
+-0.52, -0.33 and 1.47 dB for the lines variant and -0.45, 0.12 and 1.86 dB for
+the devices variant. Its termination factor is 0.9144. The k2_printed form
 delays stage 1 by the first two gate sections and stage 2 by the second, so
-the stages leave phase and the total lags the ladder by 10.8, 31.2 and
-49.5 degrees at 2, 6 and 10 GHz for the ideal variant. Its magnitude less the
-ladder's is -0.06, -0.11 and 0.24 dB for the ideal variant, -0.91, -0.99 and
--0.32 dB for the lines variant and -0.79, -0.60 and -0.17 dB for the devices
-variant. Being out of phase, it happens to
-track the ideal ladder's magnitude better and the lossy ones worse.
+the stages leave phase and the total lags the ladder by 13.7, 37.9 and
+55.7 degrees at 2, 6 and 10 GHz for the ideal variant. Its magnitude less the
+ladder's is -0.13, -0.62 and -0.60 dB for the ideal variant, -1.06, -1.53 and
+-1.09 dB for the lines variant and -0.99, -1.15 and -0.92 dB for the devices
+variant. Being out of phase, it stands nearer the ladder than the default
+form at 10 GHz and further from it at 2 and 6 GHz.
 
 ## 7. Loss allocation
 
-Because the printed expression misses the ladder by up to 2.2 dB at 10 GHz,
+Because the printed expression misses the ladder by up to 1.9 dB at 10 GHz,
 the loss is allocated along the ladder, and the expression's own error is the
 first step. ta_budget.ladder solves the same half circuit as the deck of
 section 5 by nodal analysis in numpy, in four variants (ideal, lines, devices
@@ -306,7 +312,13 @@ The ideal figure less the expression, resistors, lines, devices, residual and
 extraction figures is the extracted S21, to rounding. The residual holds what
 lies outside the half circuit: the couplings and their plates, the choke, the
 line-end wire loads, the kit's rppd and cap_cmim in place of ideal elements,
-and what the fitted cells leave of the transistors. budget_residual_db is the
+and what the fitted cells leave of the transistors. The ladder and the
+amplifier take the same line resistance, Q = 10 at 10 GHz. Until the line
+inductor model was corrected it wrote a tenth of that resistance, and the
+residual was -0.59 to -0.82 dB at 10 GHz (`.ci/run` on 3086e35); it is now
+0.11 to 0.35 dB at the five corners with the corrected model and the longer
+sections of section 2 (`.ci/run` on a clean clone of 5887e6b).
+budget_residual_db is the
 largest absolute residual of the three frequencies, and the project holds it
 to 1 dB. It is followed by budget_ideal, budget_expression, budget_resistors,
 budget_lines, budget_devices, budget_cgd, budget_residual, budget_extraction

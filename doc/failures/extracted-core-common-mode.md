@@ -1,4 +1,4 @@
-# Common-mode mu below 1 on the extracted core (open)
+# Common-mode mu below 1 on the extracted core (fixed)
 
 **Seen.** With the core extracted (capacitance only), common-mode mu fell to
 0.75 (ff_cold) to 0.93 (ss_hot) between 18 and 20 GHz, ripple rose to 1.62 dB
@@ -44,3 +44,12 @@ ss_hot has a sharp common-mode resonance near 15 GHz where mu is 0.959
 drawing, with longer bias tracks, gave 1.032 at the same frequency point, so
 the margin there is a few hundredths either way. That row is open too.
 
+
+**Fix.** The line inductor model was found to have ten times the specified
+Q at 10 GHz. With the specified Q the common-mode mu of this circuit was 1.051
+at ff_cold and at least 1.05 at every corner, and 1.066 with 0.3 nH in vss at
+ss_hot (copies of the generated sparam decks of d9e06e4, extracted core). The
+model was corrected together with line sections 1.2 times as long and
+dampers 1.2 times as long, and both common-mode mu rows are met at every
+corner (section 'Fix' of the failure note 'Line inductors with ten times the
+specified Q').

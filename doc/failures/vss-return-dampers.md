@@ -14,4 +14,6 @@ wcs rppd at 27 C). Lengths of 0.4 and 0.25 made it worse at ss_hot (0.983 and
 return is at least 1.037 above 0.5 GHz at every corner, the ideal-vss figure
 rises from 0.866 to 0.876 at worst, the ring ratio stays 0.280, and the
 differential figures are unchanged (`.ci/run` on 3086e35, extracted core).
-The slow, hot crossing with bcs passives stays at 0.477, which is listed.
+The slow, hot crossing with bcs passives stayed at 0.477 until the line
+inductor model was corrected, when the dampers were lengthened again (failure
+note 'Common-mode mu 0.477 with vss inductance at the slow, hot crossing').
