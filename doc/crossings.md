@@ -54,10 +54,10 @@ constant-gm reference raises every current as the bcs rppd falls to 553 ohm.
 The specification sets power at the typical corner, where it is met, and the
 case is listed in signoff/pending. The slow, hot crossing with bcs resistors
 also misses the tail ratio rows with no mismatch: stage 1 is at 3.50% and stage
-2 at 3.08% against 3%, because the tails sit 162 mV below the model's Vdsat
-there. The tail headroom row is missed at four crossings and the feed headroom
-row at all six, with the same cause as at the sign-off corners (failure note
-'Tail and feed margins below 50 mV').
+2 at 3.08% against 3%, because the tails sit below the model's Vdsat there. The
+tail headroom row is missed at four crossings and the feed headroom row at all
+six, with the same cause as at the sign-off corners (failure note 'Tail and
+feed margins below 50 mV').
 
 The thinnest case is still slow, hot devices at 1.08 V with bcs resistors.
 There the tails sit 162 mV below the model's Vdsat and the replica feed PMOS

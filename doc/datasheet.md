@@ -337,10 +337,11 @@ copy of 5887e6b, at tt on the extracted core (`signoff sim
 signoff/taper_amp.toml model sparam --corner tt --samples 0`), differential mu
 falls to 0.997 at 28.2 GHz, the fitted stage 3 Cgd rises from 17.3 to 34.7 fF
 while its Cn falls from 18.4 to 1.1 fF, and Sdd21 at 6 GHz falls from 8.46 to
-7.98 dB on the transistors and from 8.70 to 8.20 dB in the model, whose
-error is still 0.35 dB. With the model fault, in the faults group of the same
-CI run, the model's Sdd21 at 10 GHz rises from 8.75 to 11.31 dB against
-8.41 dB on the transistors.
+7.98 dB on the transistors and from 8.70 to 8.20 dB in the model, whose error
+is still 0.35 dB. With the model fault applied to a copy of 5887e6b the same
+way (`signoff sim signoff/taper_amp.toml model --corner tt --samples 0`,
+extracted core), the model's Sdd21 at 10 GHz rises from 8.75 to 11.31 dB
+against 8.41 dB on the transistors, and the model row reads 2.90 dB.
 
 ## 9. Design review
 

@@ -1,9 +1,10 @@
 # Reference current that follows the supply (open)
 
 **Seen.** The constant-gm reference gives 272, 305 and 333 uA at 1.08, 1.2 and
-1.32 V at tt (bias bench, schematic), which takes about 0.5 dB of the spread of
-Sdd21 at 6 GHz. The extracted drop at 6 GHz is 1.99 dB against at most 2 dB,
-short of the 0.3 dB margin that the review of the changed plan asked for.
+1.32 V at tt (schematic, review of the changed plan), which takes about 0.5 dB
+of the spread of Sdd21 at 6 GHz. The extracted drop at 6 GHz is 1.99 dB against
+at most 2 dB, short of the 0.3 dB margin that the review of the changed plan
+asked for.
 
 **Cause.** The K device of the beta multiplier (xref2, eight two-finger copies
 of the pair device at L = 0.13 um) has its drain on the PMOS diode, pb, which
@@ -30,7 +31,7 @@ the core. The results are given in the table below.
 | NMOS cascode on xref2, gate from a 37 uA diode at 0.93 to 1.04 V | 269.2, 293.1, 312.0 | 14.6% |
 
 The cascode does not fit at 1.08 V: pb leaves 0.27 V for the cascode and xref2
-together above the source, so the cascode sits in triode, 0.06 to 0.13 V across
+together above the source, so the cascode sits in triode, 0.02 to 0.14 V across
 it, and the change is 10 to 19% at ss at -40 and 125 C and at ff at -40 C. A 64
 um cascode with its diode at L = 4 um did no better (15.8% at tt). The length
 of the NMOS is held by the reference's purpose, a copy of the pair device at
