@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 .PHONY: sim check test layout model signoff pending crossings touchstone clean
 
 # typical corner, while designing
-sim: $(PYTHON) model
+sim: $(PYTHON) layout model
 	signoff sim signoff/taper_amp.toml sparam function --corner tt --samples 0
 
 # tests, then sign-off on every configuration
@@ -44,11 +44,18 @@ build/model/ta_gm_cell.osdi: models/ta_gm_cell.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
+# The configurations run side by side, so the small ones fill the cores while
+# the amplifier's long transients run. Each log is printed once all have ended.
 signoff: $(PYTHON) layout model
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
-	  tail -n 1 build/$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).log; \
+	  cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	exit $$status
 

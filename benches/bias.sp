@@ -65,5 +65,11 @@ let branch = abs(@n.xdut.xcore.xbias.xinject.nsg13_lv_nmos[ids]) + abs(@n.xdut.x
 let startup_branch_pct = 100 * branch / @n.xdut.xcore.xbias.xref1.nsg13_lv_nmos[ids]
 print startup_branch_pct
 print vgcm supply_ma tail1_ma drain1 source1 reference_ua replica_ma
+
+* neutralisation devices, gate to their tied drain and source
+let neutral1_vgs = v(xdut.g1p) - v(xdut.d1n)
+let neutral2_vgs = v(xdut.g2p) - v(xdut.d2n)
+let neutral3_vgs = v(xdut.g3p) - v(xdut.d3n)
+print neutral1_vgs neutral2_vgs neutral3_vgs
 .endc
 .end

@@ -24,6 +24,9 @@ rloadn outn 0 50
 
 xdut inp inn outp outn en vdd 0 ta_amp
 
+* sparse solver, with the shunt that KLU needs on the floating rppd bodies
+.options klu rshunt=1e12
+
 .save v(outp) v(outn)
 .control
 set wr_singlescale

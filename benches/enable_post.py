@@ -27,7 +27,7 @@ def measure():
     rising, falling = crossings(time, en, en[-1] / 2)
     if rising.size < 2 or not falling.size:
         raise DataError(f"{rising.size} rising and {falling.size} falling en edges, "
-                        f"expected low, high, low, glitch, high")
+                        f"expected high, low, glitch, high")
     last_rise = rising[-1]
     glitch_fall = falling[falling < last_rise][-1]
     if not (rising < glitch_fall).any():

@@ -25,11 +25,17 @@ rloadn outn 0 50
 
 xdut inp inn outp outn en vdd 0 ta_amp
 
+* sparse solver, with the shunt that KLU needs on the floating rppd bodies
+.options klu rshunt=1e12
+
 .save v(en) v(sourcep) v(sourcen) v(outp) v(outn) i(vsupply)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 130n 0 8p
+* A 15 ps step limit gives the amplitude fits 11 points a 6 GHz period. The
+* run ends 118 ns after the en edge, past the turn-on row's 100 ns and the
+* 10 ns gain window.
+tran 2p 120n 0 15p
 let en = v(en)
 let isupply = -i(vsupply)
 let vsource = v(sourcep) - v(sourcen)

@@ -23,6 +23,9 @@ xdut inp inn outp outn en vdd 0 ta_amp
 * reference forced on for the operating point
 .nodeset v(xdut.xcore.xbias_nb)=0.65 v(xdut.xcore.xbias_pb)={vdd-0.55}
 
+* sparse solver, with the shunt that KLU needs on the floating rppd bodies
+.options klu rshunt=1e12
+
 .save i(vsupply) v(supply) v(xdut.xcore.xbias_source)
 + v(xdut.d2p) v(xdut.d3p) v(xdut.doutp) v(xdut.d2n) v(xdut.d3n) v(xdut.doutn)
 .control
@@ -49,16 +52,19 @@ else
 
 * 100 ns ramp
 * A 20 ps step limit, since the pairs' non-quasi-static charges stall
-* ngspice at the ramp's end with longer steps.
-tran 20p 400n 0 20p
+* ngspice at the ramp's end with longer steps. The bias is read 100 ns after
+* the ramp's end, past the slowest turn-on of the enable benches (64 ns).
+tran 20p 200n 0 20p
 let tail = (v(xdut.d2p) - v(xdut.d3p)) / op1.inner + (v(xdut.doutp) - v(xdut.d3p)) / op1.outer
 + + (v(xdut.d2n) - v(xdut.d3n)) / op1.inner + (v(xdut.doutn) - v(xdut.d3n)) / op1.outer
 let last = length(tail) - 1
 let fast_error = 100 * abs(tail[last] / op1.started - 1)
 
 * 100 us ramp
+* The supply moves 1.2 mV a 100 ns step, and the bias is read 10 us after
+* the ramp's end.
 alter @vsupply[pwl] = [ 0 0 100u $&op1.supply ]
-tran 1n 140u 0 20n
+tran 1n 110u 0 100n
 meas tran ramp_midpoint_v find v(supply) at=50u
 let tail = (v(xdut.d2p) - v(xdut.d3p)) / op1.inner + (v(xdut.doutp) - v(xdut.d3p)) / op1.outer
 + + (v(xdut.d2n) - v(xdut.d3n)) / op1.inner + (v(xdut.doutn) - v(xdut.d3n)) / op1.outer

@@ -26,6 +26,9 @@ xdut inp inn outp outn en vdd 0 ta_amp
 * reference forced on for the operating point
 .nodeset v(xdut.xcore.xbias_nb)=0.65 v(xdut.xcore.xbias_pb)={vdd-0.55}
 
+* sparse solver, with the shunt that KLU needs on the floating rppd bodies
+.options klu rshunt=1e12
+
 .save i(vsupply) v(supply) v(vdd) v(en) v(xdut.xcore.xbias_source)
 + v(xdut.d2p) v(xdut.d3p) v(xdut.doutp) v(xdut.d2n) v(xdut.d3n) v(xdut.doutn)
 + v(xdut.xcore.xbias_pb) v(xdut.xcore.xbias_nb) v(xdut.xcore.xbias_kick)
@@ -66,14 +69,15 @@ let igcm = v(xdut.igcm)
 wrdata startup_enable_ramp.dat en supply pb nb kick bias igcm
 unset nostepsizelimit
 
-* en raised from the state the ramp left, in 10 ps steps
+* en raised from the state the ramp left, in 20 ps steps
 * The pairs' non-quasi-static charges stall ngspice as the tails turn on
-* with longer steps, and resuming the ramp's run with 10 ps steps stalled it
-* too (ff_hot). So the run restarts from the operating point at full supply
+* with longer steps, and resuming the ramp's run with short steps stalled it
+* too (ff_hot). The run ends 120 ns after the edge, past the turn-on row's
+* 100 ns and its 2 ns final window. So the run restarts from the operating point at full supply
 * with en low, and the post checks that this is the state the ramp left.
 alter @vsupply[pwl] = [ 0 $&op1.supply 1 $&op1.supply ]
 alter @ven[pwl] = [ 0 0 5n 0 5.1n $&op1.supply ]
-tran 10p 205n 0 10p
+tran 10p 125n 0 20p
 let en = v(en)
 let supply = v(vdd)
 let isupply = -i(vsupply)

@@ -5,9 +5,11 @@
 * Unit device: 20 um in ten 2 um fingers, L = 0.13 um, rfmode = 1, 76 uA/um at
 * tt (1.5 mA). Each half is written unit by unit in the layout's ABBA order, so
 * mismatch is drawn per finger as in the extracted core.
-* Neutralisation devices have drain and source tied to the opposite drain. Held
-* off (Vgs near -0.1 V), their two overlaps give 1.0 fF/um, so half the pair's
-* width cancels the pair's Cgd (0.52 fF/um) for the differential mode.
+* Neutralisation devices have drain and source tied to the opposite drain. Their
+* gates sit 0.06 to 0.27 V above that drain over the corners (stage 1 0.16 V at
+* tt, 0.11 V at ss_cold, 0.27 V at ff_hot, bias bench on the schematic), short of
+* inversion, and their two overlaps give 1.0 fF/um. Half the pair's width
+* cancels the pair's Cgd (0.52 fF/um) for the differential mode.
 
 * ------------------------------------------------------------------------------
 * Unit, ten fingers

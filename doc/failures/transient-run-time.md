@@ -1,0 +1,45 @@
+# Transients that held CI at 86 minutes
+
+**Seen.** `.ci/run` on a clean clone of 2b63d54 took 86 minutes against the
+specification's aim of 30, and 92% of its 417 CPU minutes went to the startup,
+enable, startup_enable and function transients and to the injector fault,
+which reruns startup_enable at every corner. The longest corners on the
+extracted core took 1,236 s (startup), 1,116 s (enable), 1,026 s
+(startup_enable) and 966 s (function).
+
+**Cause.** Three things, each measured at tt on the extracted core.
+1. The default sparse solver. A 10 ns slice of the function bench took
+   120 s, 56 s of it in matrix factor and solve. With KLU the same 1,292
+   time points took 54 s. KLU alone stopped at the first step ("timestep too
+   small" on the supply feed), because the rppd bodies are floating nets, and
+   a 1 Tohm shunt on every node (`rshunt=1e12`) lets it run.
+2. Step limits tighter than what the benches read. The function bench's 8 ps
+   limit gave 16,000 points where 15 ps gives the amplitude fits 11 points a
+   6 GHz period. The enable and en-after-ramp benches held 10 ps, which KLU
+   with the shunt no longer needs: enable at 20 ps completes at tt, ff_cold,
+   ss_hot and at the crossing ff, -40 C, 1.32 V with wcs passives that stalled
+   at 20 ps with the default solver (32.6 ns turn-on there).
+3. Runs longer than their rows. The enable bench spent 70 ns turning on
+   before its first falling edge, the en-after-ramp case ran 200 ns after its
+   edge for a 100 ns row, the fast ramp ran 300 ns past its end and the slow
+   ramp 40 us past its end at a 20 ns step.
+
+**Fix.** Every transient bench sets `.options klu rshunt=1e12`. The function
+bench runs 120 ns at 15 ps, the en-after-ramp case 120 ns after its edge at
+20 ps, and the enable bench starts from the started operating point with en
+high, so its first edge turns off a fully biased amplifier, and runs 197 ns
+at 20 ps. The fast ramp is read 100 ns after its end and the slow ramp 10 us
+after its end at a 100 ns step. At tt (`signoff sim signoff/taper_amp.toml
+BENCH --corner tt`, extracted core, with other simulations on the cores) the
+figures move by at most 0.02 dB and 0.3 ns.
+
+The table below gives each bench's longest corner in the CI run of 2b63d54
+and its time at one corner after the fix (ss_hot for enable, tt for the
+others), with the figures of the same corner.
+
+| Bench | Before, longest corner (s) | After (s) | Figures before | Figures after |
+|---|---|---|---|---|
+| function | 966 | 354 | 8.54 dB, 50 ns (tt) | 8.535 dB, 50.18 ns (tt) |
+| startup_enable | 1,026 | 243 | 48 ns (tt) | 48.39 ns, 0.0002% (tt) |
+| enable | 1,116 | 374 | 53 ns (ss_hot) | 52.59 ns, 1.96 uA (ss_hot) |
+| startup | 1,236 | 430 | 55.1 mW, below 0.01% (tt) | 55.14 mW, 0.00004% (tt) |
