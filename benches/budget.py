@@ -1,5 +1,5 @@
 # ==============================================================================
-# budget.py  Error budget of the gain, reconciled with the extracted S21
+# budget.py  Error budget of the gain, and its expression's error
 # ==============================================================================
 import sys
 from dataclasses import fields, replace
@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from ta_budget import (DESIGN_TERMINATIONS, Stage, allocate, ladder_s21_db,  # noqa: E402
-                       line_gain)
+from ta_budget import (DESIGN_TERMINATIONS, Stage, allocate, form_figures,  # noqa: E402
+                       ladder_s21_db, line_gain)
 from ta_measure import DataError  # noqa: E402
 from ta_model import SimulationError, run_ngspice  # noqa: E402
 from ta_model.runs import (COMPARED, SCHEMATIC, environment, fit_core, printed,  # noqa: E402
@@ -57,9 +57,13 @@ def main():
         allocation = allocate(frequency, expression_db, design["ideal"], corner["ideal"],
                               corner["lines"], corner["devices"], corner["bridge"], schematic_db,
                               extracted_db)
+
+        # the printed and corrected forms against the ideal ladder
+        forms = form_figures(devices)
     except (DataError, SimulationError, ValueError, OSError) as error:
         sys.exit(f"budget.py: {error}")
     print(allocation.table(), end="")
+    print("".join(f"{name} = {value:.6g}\n" for name, value in forms.items()), end="")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,13 @@
 # ==============================================================================
-# ladder.py  Nodal solve of the ideal-element half circuit
+# ladder.py  Ideal-element half circuit and the expression's error
 # ==============================================================================
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
-from .line_gain import DESIGN_LINES, DESIGN_TERMINATIONS, _frequency, _row, _stage
+from .line_gain import (CORRECTED, DESIGN_LINES, DESIGN_TERMINATIONS, PEAKING, _frequency,
+                        _output_cutoff, _row, _stage, gate_cutoffs, line_gain)
 
 # what each step of the ladder adds
 LADDER_VARIANTS = {
@@ -100,3 +102,84 @@ def ladder_s21_db(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TER
     """S21 in dB of every ladder variant, {variant: array}."""
     return {variant: 20 * np.log10(np.abs(ladder_s21(frequency, stages, lines, terminations, variant)))
             for variant in LADDER_VARIANTS}
+
+
+# ------------------------------------------------------------------------------
+# The expression's forms against the ideal ladder
+# ------------------------------------------------------------------------------
+# A budget that allocates losses of a few tenths of a dB needs its expression
+# within half a dB of the circuit it stands for.
+TRACKING_DB = 0.5
+FORM_FREQUENCIES = (2e9, 6e9, 10e9)
+HELD = (2e9, 6e9)
+
+# validity sweep, from 100 MHz in 50 MHz steps to 0.95 of the lower cutoff
+SWEEP_START = 100e6
+SWEEP_STEP  = 50e6
+SWEEP_END   = 0.95
+
+
+@dataclass(frozen=True)
+class Validity:
+    """Where a form of the expression holds within a bar of the ideal ladder."""
+    cutoff: float       # first gate section's cutoff, Hz
+    frequency: float    # highest frequency below which the form holds, Hz
+    bar: float          # dB
+    reached_end: bool   # the sweep ended within the bar
+
+    @property
+    def fraction(self):
+        return float(self.frequency / self.cutoff)
+
+
+def form_error_db(frequency, stages, peaking="printed", lines=DESIGN_LINES,
+                  terminations=DESIGN_TERMINATIONS):
+    """The expression's ideal S21 less the ideal ladder's, in dB, per frequency."""
+    expression = line_gain(frequency, stages, lines, terminations, "ideal", "stages", peaking)
+    ladder = ladder_s21(frequency, stages, lines, terminations, "ideal")
+    return expression.s21_db - 20 * np.log10(np.abs(ladder))
+
+
+def validity(stages, peaking="printed", bar=TRACKING_DB, lines=DESIGN_LINES,
+             terminations=DESIGN_TERMINATIONS):
+    """Highest frequency below which the form stays within bar dB of the ladder."""
+    cutoffs = gate_cutoffs(stages, lines)
+    limit = min(cutoffs[0], _output_cutoff(cutoffs))
+    sweep = np.arange(SWEEP_START, SWEEP_END * limit, SWEEP_STEP)
+    error = np.abs(form_error_db(sweep, stages, peaking, lines, terminations))
+    outside = np.flatnonzero(error > bar)
+    if outside.size == 0:
+        return Validity(cutoffs[0], float(sweep[-1]), bar, True)
+    index = int(outside[0])
+    if index == 0:
+        return Validity(cutoffs[0], 0.0, bar, False)
+
+    # the crossing, linear between the last point within and the first outside
+    below, above = sweep[index - 1], sweep[index]
+    within, beyond = error[index - 1], error[index]
+    crossing = below + (bar - within) * (above - below) / (beyond - within)
+    return Validity(cutoffs[0], float(crossing), bar, False)
+
+
+def form_figures(stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS):
+    """Cutoffs, each form's error and the validity of the printed and corrected forms.
+
+    {name: value}, with budget_corrected_error_db, the corrected form's worst
+    absolute error at 2 and 6 GHz, first.
+    """
+    frequency = np.array(FORM_FREQUENCIES)
+    errors = {peaking: form_error_db(frequency, stages, peaking, lines, terminations)
+              for peaking in PEAKING}
+    held = [FORM_FREQUENCIES.index(at) for at in HELD]
+    figures = {"budget_corrected_error_db": float(np.max(np.abs(errors[CORRECTED][held])))}
+    for index, cutoff in enumerate(gate_cutoffs(stages, lines), 1):
+        figures[f"budget_cutoff_gate{index}_ghz"] = float(cutoff / 1e9)
+    for peaking, name in (("printed", "printed"), (CORRECTED, "corrected")):
+        held_range = validity(stages, peaking, TRACKING_DB, lines, terminations)
+        figures[f"budget_{name}_valid_ghz"] = held_range.frequency / 1e9
+        figures[f"budget_{name}_valid_fraction"] = held_range.fraction
+    names = {"printed": "printed", "sections": "sections", CORRECTED: "corrected", "none": "none"}
+    for peaking in PEAKING:
+        for index, at in enumerate(FORM_FREQUENCIES):
+            figures[f"budget_{names[peaking]}_error_{at / 1e9:g}g_db"] = float(errors[peaking][index])
+    return figures

@@ -13,6 +13,8 @@ import numpy as np
 
 VARIANTS = ("ideal", "lines", "devices")
 FORMS = ("stages", "k2", "k2_printed")
+PEAKING = ("printed", "sections", "sections_root", "none")
+CORRECTED = "sections_root"
 SCALE = 2.0
 
 
@@ -182,7 +184,7 @@ def _sections(frequency, stages, lines, variant):
 
 
 # expression
-def _stages_form(omega, line):
+def _stages_form(omega, line, peaking):
     # Eqs. (10) and (11) with each section's own propagation constant. Stage n
     # is reached through the whole gate sections before it and half its own,
     # and leaves through half its own drain section and the whole ones after
@@ -195,8 +197,7 @@ def _stages_form(omega, line):
     terms = (line["gm"] * np.sqrt(line["r0_gate"] * line["r0_drain"]) * line["drive"]
              * np.exp(-exponent))
 
-    return _prefactor(omega, line["cutoff"][0], _output_cutoff(line["cutoff"])) * 0.5 \
-        * terms.sum(axis=1)
+    return 0.5 * (_peaking(omega, line["cutoff"], peaking) * terms).sum(axis=1)
 
 
 def _k2_form(omega, line, count, printed):
@@ -230,6 +231,27 @@ def _prefactor(omega, cutoff, output):
     return np.sqrt(1 - (omega / output) ** 2) / (1 - (omega / cutoff) ** 2)
 
 
+def _peaking(omega, cutoff, peaking):
+    """Peaking term P_n(w), one column a stage.
+
+    printed: Eq. (12), the first gate section's cutoff wc1 for every stage,
+    P = sqrt(1 - (w / wout)^2) / (1 - (w / wc1)^2).
+    sections: the same term with each stage's own section cutoff wcn.
+    sections_root: the cutoff term of Eq. (5) with each stage's own section
+    cutoff, P_n = 1 / sqrt(1 - (w / wcn)^2).
+    none: P = 1, the stages' sum alone.
+    """
+    w = omega[:, None]
+    output = _output_cutoff(cutoff)
+    if peaking == "printed":
+        return np.repeat(_prefactor(w, cutoff[0], output), cutoff.size, axis=1)
+    if peaking == "sections":
+        return _prefactor(w, cutoff[None, :], output)
+    if peaking == "sections_root":
+        return 1 / np.sqrt(1 - (w / cutoff[None, :]) ** 2)
+    return np.ones((omega.size, cutoff.size))
+
+
 def _termination_factor(line, terminations, form, count):
     # The expression assumes lines matched at both ends. This factor makes its
     # lossless low-frequency limit equal that of the terminated circuit, whose
@@ -254,7 +276,7 @@ def _termination_factor(line, terminations, form, count):
 
 
 def line_gain(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS,
-              variant="ideal", form="stages"):
+              variant="ideal", form="stages", peaking="printed"):
     """Differential voltage gain of the half circuit and S21 between the ports.
 
     variant: "ideal" (lossless lines, gm and capacitances only), "lines" (with
@@ -262,11 +284,18 @@ def line_gain(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINA
     form: "stages" (each stage and section its own values), "k2" (Eq. (12),
     stages 2 on as 1/K copies of stage 1) or "k2_printed" (Eq. (12) letter by
     letter). The pair's inversion is left out, as in the reference.
+    peaking: the stages form's peaking term, "printed" (Eq. (12)) or one of
+    the corrected terms "sections", "sections_root" and "none" (see _peaking).
+    The k2 forms take the printed term only.
     """
     if variant not in VARIANTS:
         raise ValueError(f"variant must be one of {VARIANTS}, got {variant!r}")
     if form not in FORMS:
         raise ValueError(f"form must be one of {FORMS}, got {form!r}")
+    if peaking not in PEAKING:
+        raise ValueError(f"peaking must be one of {PEAKING}, got {peaking!r}")
+    if form != "stages" and peaking != "printed":
+        raise ValueError(f"the {form} form takes the printed peaking term only")
     frequency = _frequency(frequency)
     try:
         stages = [_stage(index, stage) for index, stage in enumerate(stages, 1)]
@@ -283,7 +312,7 @@ def line_gain(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINA
                          f"{limit / 1e9:.4g} GHz")
     omega = 2 * math.pi * frequency
     if form == "stages":
-        expression = _stages_form(omega, line)
+        expression = _stages_form(omega, line, peaking)
     else:
         expression = _k2_form(omega, line, len(stages), form == "k2_printed")
     termination = _termination_factor(line, terminations, form, len(stages))
@@ -291,7 +320,15 @@ def line_gain(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINA
 
 
 def budget_s21_db(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS,
-                  form="stages"):
+                  form="stages", peaking="printed"):
     """S21 in dB of the three variants, {variant: array}."""
-    return {variant: line_gain(frequency, stages, lines, terminations, variant, form).s21_db
+    return {variant: line_gain(frequency, stages, lines, terminations, variant, form,
+                               peaking).s21_db
             for variant in VARIANTS}
+
+
+def gate_cutoffs(stages, lines=DESIGN_LINES):
+    """Each gate section's cutoff wc / 2 pi in Hz, from the stages' loads."""
+    stages = [_stage(index, stage) for index, stage in enumerate(stages, 1)]
+    line = _sections(np.array([1e9]), stages, lines, "ideal")
+    return line["cutoff"] / (2 * math.pi)
