@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ta_budget import (DESIGN_LINES, DESIGN_TERMINATIONS, FORMS, Lines, Stage, Terminations,
-                       allocate, budget_s21_db, ladder_s21, line_gain)
+from ta_budget import (CORRECTED, DESIGN_LINES, DESIGN_TERMINATIONS, FORMS, PEAKING, TRACKING_DB,
+                       Lines, Stage, Terminations, allocate, budget_s21_db, form_error_db,
+                       form_figures, gate_cutoffs, ladder_s21, line_gain, validity)
 from ta_measure import DataError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -412,6 +413,145 @@ def test_garbled_ladder_output_fails(tmp_path):
         read_ladder(short)
     with pytest.raises(DataError):
         read_ladder(tmp_path / "absent.dat")
+
+
+# printed and corrected peaking terms near the first section's cutoff
+# Stages near the tt fit of the schematic core, typed in, lossless. The gate
+# line sits near 47 ohm against the 50 ohm source, as it does at every corner.
+NEAR_TT = [
+    {"gm": 74e-3,   "cgs": 224e-15,  "cgd": 96e-15,   "cn": 95e-15,   "cdb": 59e-15,
+     "gds": 0.0, "rg": 0.0},
+    {"gm": 37e-3,   "cgs": 112e-15,  "cgd": 47.5e-15, "cn": 47e-15,   "cdb": 30e-15,
+     "gds": 0.0, "rg": 0.0},
+    {"gm": 18.5e-3, "cgs": 56.5e-15, "cgd": 23.5e-15, "cn": 23.5e-15, "cdb": 14.5e-15,
+     "gds": 0.0, "rg": 0.0},
+]
+
+
+def tapped_ladder_db(frequency, stages):
+    """|S21| in dB of the lossless half circuit, its two lines solved apart.
+
+    Written apart from ta_budget.ladder: the gate line gives each tap's voltage
+    for 1 V behind the source, the drain line each tap's transimpedance to the
+    load, and S21 = 2 |sum gm V Z| sqrt(Rs / RL).
+    """
+    lines, ends = DESIGN_LINES, DESIGN_TERMINATIONS
+    gate_c = [s["cgs"] + s["cgd"] + s["cn"] + t for s, t in zip(stages, lines.gate_taps)]
+    drain_c = [s["cdb"] + s["cgd"] + s["cn"] + t for s, t in zip(stages, lines.drain_taps)]
+    gm = np.array([s["gm"] for s in stages])
+    result = []
+    for at in frequency:
+        s = 2j * math.pi * at
+
+        def nodal(sections, taps, first, last):
+            inductors = ([sections[0] / 2] + [(a + b) / 2 for a, b in zip(sections, sections[1:])]
+                         + [sections[-1] / 2])
+            y = np.zeros((5, 5), dtype=complex)
+            for node, inductance in enumerate(inductors):
+                branch = 1 / (s * inductance)
+                y[node, node] += branch
+                y[node + 1, node + 1] += branch
+                y[node, node + 1] -= branch
+                y[node + 1, node] -= branch
+            y[0, 0] += 1 / first
+            y[4, 4] += 1 / last
+            for node, capacitance in enumerate(taps, 1):
+                y[node, node] += s * capacitance
+            return y
+
+        gate = nodal(lines.gate, gate_c, ends.source, ends.gate)
+        drain = nodal(lines.drain, drain_c, ends.reverse, ends.load)
+        drive = np.zeros(5, dtype=complex)
+        drive[0] = 1 / ends.source
+        voltage = np.linalg.solve(gate, drive)[1:4]
+        transimpedance = np.linalg.inv(drain)[4, 1:4]
+        result.append(2 * abs(np.sum(gm * voltage * transimpedance))
+                      * math.sqrt(ends.source / ends.load))
+    return 20 * np.log10(result)
+
+
+def test_tapped_ladder_is_the_nodal_ladder():
+    frequency = [1e6, 2e9, 6e9, 10e9]
+    nodal = 20 * np.log10(np.abs(ladder_s21(frequency, NEAR_TT, variant="ideal")))
+    assert np.allclose(tapped_ladder_db(frequency, NEAR_TT), nodal, rtol=0, atol=1e-3)
+
+
+def test_printed_prefactor_error_near_first_cutoff():
+    # fc1 = 1 / (pi sqrt(979p (224 + 96 + 95 + 10)f)) = 15.605 GHz and
+    # fout = fc1 (fc3 / fc1)^1.5 = 118.72 GHz. At 10 GHz, 0.64 fc1, the
+    # printed term is sqrt(1 - (10 / 118.72)^2) / (1 - (10 / 15.605)^2),
+    # 4.562 dB, while the ladder rises only 0.551 dB above its 1 MHz value:
+    # the gate taps barely rise with a 47 ohm line behind a 50 ohm source.
+    # With the expression's flat sum 0.007 dB under the ladder at 1 MHz, the
+    # printed error is 4.562 - 0.551 - 0.007 = 4.004 dB. At 6 GHz, 0.38 fc1,
+    # it is 1.378 - 0.341 - 0.003 = 1.034 dB.
+    cutoff = gate_cutoffs(NEAR_TT)
+    assert cutoff[0] == pytest.approx(15.605e9, rel=1e-4)
+    frequency = np.array([6e9, 10e9])
+    ladder = tapped_ladder_db(frequency, NEAR_TT)
+    printed = line_gain(frequency, NEAR_TT, peaking="printed").s21_db
+    assert printed - ladder == pytest.approx([1.034, 4.004], abs=0.02)
+
+    # The printed less the unpeaked sum is the printed term itself.
+    output = cutoff[0] * (cutoff[2] / cutoff[0]) ** 1.5
+    term = np.sqrt(1 - (frequency / output) ** 2) / (1 - (frequency / cutoff[0]) ** 2)
+    assert 20 * np.log10(term) == pytest.approx([1.378, 4.562], abs=0.001)
+    plain = line_gain(frequency, NEAR_TT, peaking="none").s21_db
+    assert printed - plain == pytest.approx(20 * np.log10(term), abs=1e-9)
+
+
+def test_corrected_form_tracks_ladder_near_first_cutoff():
+    # Each stage takes the cutoff term of Eq. (5) with its own section's
+    # cutoff: 1 / sqrt(1 - (f / fcn)^2) with fcn 15.605, 30.905 and 60.363 GHz.
+    # Against the ladder it is 0.114 dB high at 6 GHz and 0.972 dB at 10 GHz,
+    # where the printed form is 1.034 and 4.004 dB high.
+    assert CORRECTED == "sections_root"
+    frequency = np.array([6e9, 10e9])
+    ladder = tapped_ladder_db(frequency, NEAR_TT)
+    corrected = line_gain(frequency, NEAR_TT, peaking=CORRECTED).s21_db - ladder
+    assert corrected == pytest.approx([0.114, 0.972], abs=0.02)
+    assert abs(corrected[0]) < TRACKING_DB
+    printed = line_gain(frequency, NEAR_TT, peaking="printed").s21_db - ladder
+    assert np.all(np.abs(corrected) < np.abs(printed) / 4)
+
+    # the same from the package's own error
+    assert form_error_db(frequency, NEAR_TT, CORRECTED) == pytest.approx(corrected, abs=1e-3)
+
+
+def test_range_of_validity():
+    # Within 0.5 dB of the ladder the printed form holds to 4.43 GHz, 0.284
+    # of fc1, and the corrected form to 8.39 GHz, 0.538 of fc1.
+    printed = validity(NEAR_TT, "printed")
+    corrected = validity(NEAR_TT, CORRECTED)
+    assert printed.frequency == pytest.approx(4.43e9, abs=0.03e9)
+    assert printed.fraction == pytest.approx(0.284, abs=0.002)
+    assert corrected.frequency == pytest.approx(8.39e9, abs=0.03e9)
+    assert not printed.reached_end and not corrected.reached_end
+    assert validity(NEAR_TT, CORRECTED, bar=20.0).reached_end
+    assert validity(NEAR_TT, CORRECTED, bar=0.0).frequency == 0.0
+
+
+def test_form_figures():
+    figures = form_figures(NEAR_TT)
+    assert list(figures)[0] == "budget_corrected_error_db"
+    assert figures["budget_corrected_error_db"] == pytest.approx(0.1145, abs=0.002)
+    assert figures["budget_printed_error_10g_db"] == pytest.approx(4.004, abs=0.02)
+    assert figures["budget_cutoff_gate1_ghz"] == pytest.approx(15.605, abs=0.002)
+    for name in ("printed", "sections", "corrected", "none"):
+        for label in ("2g", "6g", "10g"):
+            assert f"budget_{name}_error_{label}_db" in figures
+    for name in ("printed", "corrected"):
+        assert f"budget_{name}_valid_ghz" in figures
+        assert f"budget_{name}_valid_fraction" in figures
+    assert all(isinstance(value, float) and math.isfinite(value) for value in figures.values())
+
+
+def test_bad_peaking_fails():
+    with pytest.raises(ValueError):
+        line_gain([2e9], DESIGN_STAGES, peaking="square")
+    with pytest.raises(ValueError):
+        line_gain([2e9], DESIGN_STAGES, form="k2", peaking="none")
+    assert set(PEAKING) == {"printed", "sections", "sections_root", "none"}
 
 
 # allocation
