@@ -174,11 +174,17 @@ def form_figures(stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS):
     figures = {"budget_corrected_error_db": float(np.max(np.abs(errors[CORRECTED][held])))}
     for index, cutoff in enumerate(gate_cutoffs(stages, lines), 1):
         figures[f"budget_cutoff_gate{index}_ghz"] = float(cutoff / 1e9)
-    for peaking, name in (("printed", "printed"), (CORRECTED, "corrected")):
-        held_range = validity(stages, peaking, TRACKING_DB, lines, terminations)
-        figures[f"budget_{name}_valid_ghz"] = held_range.frequency / 1e9
-        figures[f"budget_{name}_valid_fraction"] = held_range.fraction
+
+    # the first gate section's impedance, against the 50 ohm source
+    first = _stage(1, stages[0])
+    load = first.cgs + first.cgd + first.cn + lines.gate_taps[0]
+    figures["budget_gate1_ohm"] = math.sqrt(lines.gate[0] / load)
+
     names = {"printed": "printed", "sections": "sections", CORRECTED: "corrected", "none": "none"}
+    for peaking in PEAKING:
+        held_range = validity(stages, peaking, TRACKING_DB, lines, terminations)
+        figures[f"budget_{names[peaking]}_valid_ghz"] = held_range.frequency / 1e9
+        figures[f"budget_{names[peaking]}_valid_fraction"] = held_range.fraction
     for peaking in PEAKING:
         for index, at in enumerate(FORM_FREQUENCIES):
             figures[f"budget_{names[peaking]}_error_{at / 1e9:g}g_db"] = float(errors[peaking][index])

@@ -297,6 +297,9 @@ def ladder_table(frequency, ladder, stages, lines, terminations):
             rows.append(row(f"{form} {variant} less ladder", gain.s21_db - db(ladder[variant])))
             rows.append(row(f"{form} {variant} phase", np.degrees(np.angle(
                 gain.s21 / ladder[variant])), "degrees", 1))
+    for peaking in PEAKING:
+        gain = line_gain(frequency, stages, lines, terminations, "ideal", "stages", peaking)
+        rows.append(row(f"{peaking} less ladder", gain.s21_db - db(ladder["ideal"])))
     for variant in LADDER_VECTORS:
         rows.append(row(f"ladder {variant}", db(ladder[variant])))
 
@@ -540,9 +543,10 @@ def test_form_figures():
     for name in ("printed", "sections", "corrected", "none"):
         for label in ("2g", "6g", "10g"):
             assert f"budget_{name}_error_{label}_db" in figures
-    for name in ("printed", "corrected"):
         assert f"budget_{name}_valid_ghz" in figures
         assert f"budget_{name}_valid_fraction" in figures
+    assert figures["budget_corrected_valid_ghz"] == pytest.approx(8.39, abs=0.03)
+    assert figures["budget_gate1_ohm"] == pytest.approx(47.99, abs=0.01)
     assert all(isinstance(value, float) and math.isfinite(value) for value in figures.values())
 
 
