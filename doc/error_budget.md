@@ -9,8 +9,10 @@ from section 2, Eqs. (6) to (9). It gives the amplifier's differential S21 in
 three loss variants and allocates the loss between the expression's ideal S21
 and the extracted S21, as the Architecture of the tapered distributed
 amplifier asks in section 8. This document states how the expression is
-applied to this design, and where and by how much it departs from an
-ideal-element ladder of the same half circuit.
+applied to this design, where and by how much it departs from an
+ideal-element ladder of the same half circuit, the printed form's range of
+validity at each corner, and the corrected form that the project holds to the
+ladder (section 8).
 
 ## 2. Half circuit
 
@@ -70,7 +72,8 @@ A = P(w) (1/2) sum over n of gm_n sqrt(R0g_n R0d_n) exp(-E_n) / D_n
 Here E_n is the gate and drain propagation of stage n, D_n is 1 unless gate
 resistance is included (section 4), and P(w) is the peaking term of Eq. (12),
 sqrt(1 - (w / wout)^2) / (1 - (w / wc1)^2). As printed, wc1 is the first gate
-section's cutoff and wout is K^N wc1.
+section's cutoff and wout is K^N wc1. The corrected peaking terms of section
+8.2 replace P(w) by a term P_n(w) for each stage inside the sum.
 
 ### 3.3 Forms
 
@@ -320,26 +323,161 @@ residual was -0.59 to -0.82 dB at 10 GHz (`.ci/run` on 3086e35); it is now
 sections of section 2 (`.ci/run` on a clean clone of 5887e6b).
 budget_residual_db is the
 largest absolute residual of the three frequencies, and the project holds it
-to 1 dB. It is followed by budget_ideal, budget_expression, budget_resistors,
+to 1 dB.
+
+Because every step after the first is taken along the ladder, the chain sums
+to the extracted S21 whatever the printed expression gives, and its first
+step, budget_expression, is the printed form's own error, 0.9 to 1.3 dB at
+6 GHz and 3.7 to 4.6 dB at 10 GHz (section 8.3). The allocation therefore says
+nothing about the expression itself. Section 8 states where the printed form
+holds and holds a corrected form to the ladder with a project row of its own. It is followed by budget_ideal, budget_expression, budget_resistors,
 budget_lines, budget_devices, budget_cgd, budget_residual, budget_extraction
 and budget_extracted at each frequency, named as in budget_lines_2g_db. A NaN,
 a missing or repeated frequency, a frequency other than the three, or lists
 of unequal length raise ValueError.
 
-## 8. Interface
+## 8. Range of validity and the corrected form
+
+### 8.1 Range of validity
+
+The budget bench compares each form of the expression with the ideal ladder,
+both lossless and with the design terminations, from the stages fitted on the
+schematic core at the corner. It sweeps from 100 MHz in 50 MHz steps up to
+0.95 of the lower of wc1 and wout and reports the frequency below which the
+form stays within 0.5 dB of the ladder, interpolated between the last step
+within and the first step outside, in GHz and as a fraction of the first gate
+section's cutoff fc1 = wc1 / 2 pi. A form that stays within 0.5 dB to the end
+of the sweep reports the sweep's end. The figures are budget_NAME_valid_ghz
+and budget_NAME_valid_fraction, NAME being printed, sections, corrected or
+none. The first gate section's image impedance sqrt(L / C) is printed as
+budget_gate1_ohm.
+
+The fitted cutoffs and the range of each form at the five corners are listed
+in the table below. All come from `signoff sim signoff/taper_amp.toml budget
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on 953d30d, with the
+stages fitted on the schematic core and the forms against the ideal-element
+ladder. No extracted figure enters them. The bench, which also runs the
+schematic and the extracted amplifier for the allocation, took 2 to 3 minutes
+a corner with two corners side by side, 466 s for the five.
+
+| Corner | fc1 (GHz) | fc2 (GHz) | fc3 (GHz) | Gate section 1 (ohm) | Printed holds to (GHz) | Fraction of fc1 | Corrected holds to (GHz) | Fraction of fc1 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15.62 | 30.86 | 60.32 | 48.0 | 4.43 | 0.283 | 8.38 | 0.536 |
+| ss_cold | 15.67 | 30.97 | 60.61 | 48.2 | 4.50 | 0.287 | 8.57 | 0.547 |
+| ss_hot | 15.87 | 31.35 | 61.65 | 48.8 | 4.77 | 0.300 | 9.17 | 0.578 |
+| ff_cold | 15.11 | 29.89 | 58.56 | 46.5 | 3.96 | 0.262 | 7.13 | 0.472 |
+| ff_hot | 15.30 | 30.28 | 59.30 | 47.0 | 4.12 | 0.270 | 7.58 | 0.496 |
+
+The printed form holds within 0.5 dB of the ladder below 0.26 of the first
+gate section's cutoff at every corner (3.96 GHz at ff_cold, 4.77 GHz at
+ss_hot), so it covers the 2 GHz point of the budget and none of the 6 and
+10 GHz points. The corrected form holds below 0.47 of fc1 (7.13 GHz at
+ff_cold), which covers 2 and 6 GHz at every corner and not 10 GHz.
+
+### 8.2 Corrected form
+
+The printed peaking term raises every stage by the rise of the first gate
+tap, 1 / (1 - (w / wc1)^2), which Eq. (2) of the reference gives for a tap of a
+line fed from a source equal to its own image impedance. Three corrected terms
+were evaluated, each inside the sum of section 3.2. They are listed in the
+table below.
+
+| Peaking | Term of stage n | Figures |
+|---|---|---|
+| printed | sqrt(1 - (w / wout)^2) / (1 - (w / wc1)^2), Eq. (12) | budget_printed_error |
+| sections | sqrt(1 - (w / wout)^2) / (1 - (w / wcn)^2), each stage's own cutoff | budget_sections_error |
+| sections_root | 1 / sqrt(1 - (w / wcn)^2), the cutoff term of Eq. (5) with each stage's own cutoff | budget_corrected_error |
+| none | 1 | budget_none_error |
+
+How closely each tracks the ideal ladder is summarised in the table below,
+with the worst absolute error over the five corners of the run of section 8.1
+and, in the last column, the error at 6 GHz on the architecture's stage values
+of section 5 (the ladder test, `build/venv/bin/python -m pytest -q -s
+tests/test_budget.py -k ladder_against`, ideal elements).
+
+| Peaking | Worst at 2 and 6 GHz (dB) | Worst at 10 GHz (dB) | Lowest range within 0.5 dB (GHz) | Architecture values, 6 GHz (dB) |
+|---|---|---|---|---|
+| printed | 1.29 | 4.63 | 3.96 (ff_cold) | 0.13 |
+| sections | 0.79 | 3.08 | 4.98 (ff_cold) | -0.21 |
+| sections_root | 0.30 | 1.33 | 7.13 (ff_cold) | -0.54 |
+| none | 0.44 | 0.71 | 6.68 (ss_hot) | -0.88 |
+
+The package's corrected form is sections_root, ta_budget.CORRECTED, for three
+reasons taken from these numbers. It has the smallest worst error at 2 and
+6 GHz, the frequencies the project row holds, 0.30 dB against 0.44 dB for no
+peaking term and 0.79 dB for the printed term with per-section cutoffs. Its
+lowest range within 0.5 dB is the widest of the four. Of it and no peaking
+term, it is the nearer on the architecture's stage values, whose gate line
+sits near 55 ohm. No peaking term is the nearer at 10 GHz (0.71 dB against 1.33 dB),
+and neither holds there.
+
+Two things set the sizes. The fitted gate loads put the first gate section at
+46 to 49 ohm, below the 50 ohm source, so the T-end image impedance
+R0 sqrt(1 - (w / wc1)^2) falls further below the source as the frequency rises
+and takes back most of the first tap's rise (section 6.2). Eq. (5) carries
+only the square root of the printed cutoff term, and per-section cutoffs give
+stages 2 and 3, which sit below cutoffs of 30 and 60 GHz, almost no rise.
+The printed term with per-section cutoffs still gives stage 1, more than half
+of the gain, the full 1 / (1 - (w / wc1)^2), which is why it stays 0.44 to
+0.79 dB high at 6 GHz. The corrected form is an image-parameter estimate like
+the printed one and is not exact. On the architecture's values, with a 55 ohm
+gate line, it is 0.54 dB low at 6 GHz, outside the bar.
+
+### 8.3 Errors per corner
+
+The errors of the printed and corrected forms against the ideal ladder at
+the five corners are given in the table below, from the run of section 8.1.
+They are the expression less the ladder, in dB, positive when the expression
+is high. The printed form's error is the same figure as the allocation's
+budget_expression step of section 7.
+
+| Corner | Printed 2 GHz | Printed 6 GHz | Printed 10 GHz | Corrected 2 GHz | Corrected 6 GHz | Corrected 10 GHz | Row figure |
+|---|---|---|---|---|---|---|---|
+| tt | 0.09 | 1.04 | 3.99 | -0.01 | 0.12 | 0.97 | 0.12 |
+| ss_cold | 0.08 | 1.00 | 3.92 | -0.01 | 0.09 | 0.92 | 0.09 |
+| ss_hot | 0.07 | 0.89 | 3.65 | -0.02 | 0.00 | 0.75 | 0.02 |
+| ff_cold | 0.12 | 1.29 | 4.63 | 0.02 | 0.30 | 1.33 | 0.30 |
+| ff_hot | 0.11 | 1.19 | 4.40 | 0.01 | 0.23 | 1.20 | 0.23 |
+
+### 8.4 Project row
+
+The project row budget_corrected holds budget_corrected_error_db, the
+corrected form's worst absolute error against the ideal ladder at 2 and
+6 GHz, to 0.5 dB at every corner. The losses that the budget allocates are a
+few tenths of a dB each (in the run of section 8.1, the line loss 0.06 to
+0.52 dB at 2 and 6 GHz, the resistor corner up to 0.76 dB, the residual Cgd
+at most 0.06 dB), so an
+expression further than half a dB from the circuit it stands for would be
+larger than the terms it is meant to split. A tighter bar, 0.2 dB, would
+leave ff_cold and ff_hot outside with this form. The row is met at all five
+corners, worst 0.30 dB at ff_cold, in the run of section 8.1. The 10 GHz point
+is outside the corrected form's range at every corner, and no row holds it.
+
+## 9. Interface
 
 The package's calls are listed below. Stages are Stage instances or dicts with
-the seven keys, in S, F and ohm. A non-positive gm, Cgs, Cgd or Cdb, a
+the seven keys, in S, F and ohm. peaking is one of PEAKING (section 8.2) and
+applies to the stages form only. A non-positive gm, Cgs, Cgd or Cdb, a
 negative Cn, gds or rg, a NaN, or lines and taps whose count differs from the
 stages' raise ValueError. Cn may be zero for a pair without neutralisation.
 
 ```python
 line_gain(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS,
-          variant="ideal", form="stages")
+          variant="ideal", form="stages", peaking="printed")
     # LineGain with .s21, .s21_db, .expression (A) and .termination (T)
 budget_s21_db(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS,
-              form="stages")
+              form="stages", peaking="printed")
     # {"ideal": dB, "lines": dB, "devices": dB}
+gate_cutoffs(stages, lines=DESIGN_LINES)
+    # each gate section's cutoff in Hz
+form_error_db(frequency, stages, peaking="printed", lines=DESIGN_LINES,
+              terminations=DESIGN_TERMINATIONS)
+    # ideal expression less ideal ladder, dB
+validity(stages, peaking="printed", bar=TRACKING_DB, lines=DESIGN_LINES,
+         terminations=DESIGN_TERMINATIONS)
+    # Validity with .frequency, .fraction (of fc1), .cutoff and .reached_end
+form_figures(stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS)
+    # the figures of section 8, budget_corrected_error_db first
 ladder_s21(frequency, stages, lines=DESIGN_LINES, terminations=DESIGN_TERMINATIONS,
            variant="devices")
     # complex S21 of the ideal-element half circuit
