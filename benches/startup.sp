@@ -51,10 +51,10 @@ if rs_drop lt 0.1 or rs_drop gt 0.35
 else
 
 * 100 ns ramp
-* A 20 ps step limit, since the pairs' non-quasi-static charges stall
-* ngspice at the ramp's end with longer steps. The bias is read 100 ns after
-* the ramp's end, past the slowest turn-on of the enable benches (64 ns).
-tran 20p 200n 0 20p
+* A 50 ps step limit, since the pairs' non-quasi-static charges stall
+* ngspice at the ramp's end with long steps. The bias is read 100 ns after
+* the ramp's end, past the slowest turn-on of the enable benches (66 ns).
+tran 20p 200n 0 50p
 let tail = (v(xdut.d2p) - v(xdut.d3p)) / op1.inner + (v(xdut.doutp) - v(xdut.d3p)) / op1.outer
 + + (v(xdut.d2n) - v(xdut.d3n)) / op1.inner + (v(xdut.doutn) - v(xdut.d3n)) / op1.outer
 let last = length(tail) - 1

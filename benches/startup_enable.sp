@@ -69,7 +69,7 @@ let igcm = v(xdut.igcm)
 wrdata startup_enable_ramp.dat en supply pb nb kick bias igcm
 unset nostepsizelimit
 
-* en raised from the state the ramp left, in 20 ps steps
+* en raised from the state the ramp left, in 50 ps steps
 * The pairs' non-quasi-static charges stall ngspice as the tails turn on
 * with longer steps, and resuming the ramp's run with short steps stalled it
 * too (ff_hot). The run ends 120 ns after the edge, past the turn-on row's
@@ -77,7 +77,7 @@ unset nostepsizelimit
 * with en low, and the post checks that this is the state the ramp left.
 alter @vsupply[pwl] = [ 0 $&op1.supply 1 $&op1.supply ]
 alter @ven[pwl] = [ 0 0 5n 0 5.1n $&op1.supply ]
-tran 10p 125n 0 20p
+tran 10p 125n 0 50p
 let en = v(en)
 let supply = v(vdd)
 let isupply = -i(vsupply)

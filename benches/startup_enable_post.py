@@ -16,7 +16,7 @@ TOLERANCE = 0.02
 DEAD_FRACTION = 0.3
 SETTLED_S = 1e-6
 SETTLED_FRACTION = 0.01
-MAX_STEP_S = 20e-12
+MAX_STEP_S = 50e-12
 # nodes the restart must share with the ramp's end, and their tolerances
 # With en low igcm floats on leakage behind 20 pF and is still moving at the
 # ramp's end (0.02 to 0.16 V seen against its operating point), so it gets

@@ -472,7 +472,7 @@ def test_startup_enable_dead_reference(tmp_path):
     ({"ramp_en": lambda time: 1.2 * (time > 50e-6)}, "not held low"),
     ({"shift": 5e-3}, "another state"),
     ({"igcm": lambda time: np.full(time.size, 1.19 + 0.3)}, "igcm starts"),
-    ({"fine_step": 40e-12}, "time step"),
+    ({"fine_step": 80e-12}, "time step"),
     ({"stop": EN_EDGE + 1.5e-9}, "final-value window"),
     ({"drop": "tail_forced"}, "tail_forced"),
     ({"drop": "kick"}, "kick"),

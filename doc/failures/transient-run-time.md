@@ -18,7 +18,11 @@ extracted core took 1,236 s (startup), 1,116 s (enable), 1,026 s
    6 GHz period. The enable and en-after-ramp benches held 10 ps, which KLU
    with the shunt no longer needs: enable at 20 ps completes at tt, ff_cold,
    ss_hot and at the crossing ff, -40 C, 1.32 V with wcs passives that stalled
-   at 20 ps with the default solver (32.6 ns turn-on there).
+   at 20 ps with the default solver (32.6 ns turn-on there). At 30 and 50 ps
+   the enable bench still stalls at its first falling edge at ff_cold and at
+   that crossing, while the start-up benches, which only turn on, complete
+   at 50 ps at ff_cold, ss_hot and the crossings ss, 125 C, 1.08 V with bcs
+   passives and ff, -40 C, 1.32 V with wcs passives.
 3. Runs longer than their rows. The enable bench spent 70 ns turning on
    before its first falling edge, the en-after-ramp case ran 200 ns after its
    edge for a 100 ns row, the fast ramp ran 300 ns past its end and the slow
@@ -26,20 +30,20 @@ extracted core took 1,236 s (startup), 1,116 s (enable), 1,026 s
 
 **Fix.** Every transient bench sets `.options klu rshunt=1e12`. The function
 bench runs 120 ns at 15 ps, the en-after-ramp case 120 ns after its edge at
-20 ps, and the enable bench starts from the started operating point with en
+50 ps, and the enable bench starts from the started operating point with en
 high, so its first edge turns off a fully biased amplifier, and runs 197 ns
-at 20 ps. The fast ramp is read 100 ns after its end and the slow ramp 10 us
-after its end at a 100 ns step. At tt (`signoff sim signoff/taper_amp.toml
+at 20 ps. The fast ramp runs at 50 ps and is read 100 ns after its end, and the
+slow ramp is read 10 us after its end at a 100 ns step. At tt (`signoff sim signoff/taper_amp.toml
 BENCH --corner tt`, extracted core, with other simulations on the cores) the
 figures move by at most 0.02 dB and 0.3 ns.
 
 The table below gives each bench's longest corner in the CI run of 2b63d54
-and its time at one corner after the fix (ss_hot for enable, tt for the
+and its time at one corner after the fix (tt for function, ss_hot for the
 others), with the figures of the same corner.
 
 | Bench | Before, longest corner (s) | After (s) | Figures before | Figures after |
 |---|---|---|---|---|
 | function | 966 | 354 | 8.54 dB, 50 ns (tt) | 8.535 dB, 50.18 ns (tt) |
-| startup_enable | 1,026 | 243 | 48 ns (tt) | 48.39 ns, 0.0002% (tt) |
+| startup_enable | 1,026 | 114 | 48 ns, below 0.01% (tt) | 62.13 ns, 0.0016% (ss_hot) |
 | enable | 1,116 | 374 | 53 ns (ss_hot) | 52.59 ns, 1.96 uA (ss_hot) |
-| startup | 1,236 | 430 | 55.1 mW, below 0.01% (tt) | 55.14 mW, 0.00004% (tt) |
+| startup | 1,236 | 188 | below 0.01% (every corner) | 0.0003% (ss_hot) |
