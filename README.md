@@ -78,27 +78,18 @@ Python packages, which `make` installs from requirements.txt.
 
 ## 4. Status
 
-`signoff run signoff/taper_amp.toml --release` has been run to a verdict once,
-on commit f714df1 in a clone, and ended SIGNOFF FAIL. Every locked row was met
-at the five corners on the extracted core, the model row among them, and the
-model and neutralisation faults were caught. The release failed on the open
-common-mode mu rows, which a release does not accept, and on the injector-cut
-fault, whose `make layout` build failed when two fault builds drew the core at
-once and the kit's PCells shared one temporary file.
+`.ci/run` on a clean clone of 5307b69, with an empty HOME and run alone,
+passed in 37 minutes (197 CPU minutes on the eight cores, against 86 minutes
+and 417 CPU minutes on 2b63d54): 266 pytest tests passed, `make sim` ran its
+benches at tt, and `signoff run` ended SIGNOFF PASS for the amplifier (23 of
+23 spec items in 22 minutes, the 6 GHz rise 1.27 dB and drop 1.99 dB, all
+three planted faults caught), the slow, hot crossing and the core, and SIGNOFF
+OPEN for the bias configuration, whose tail and feed headroom rows are open.
+Each bench's time a corner in that run is in doc/bench_times.md. The
+specification's aim of 30 minutes is not reached yet.
 
-Since then `make layout` gives each drawing a temporary folder of its own,
-and the line inductor model, which had ten times the specified Q at 10 GHz,
-was corrected to Q = 10 at 10 GHz in 5887e6b, with line sections 1.2 times as
-long for the slow corners' gain and common-mode dampers 1.2 times as long.
-That meets both common-mode mu rows and the slow, hot crossing's. The
-release has not been run to a verdict on this revision: a release run of
-5887e6b was started together with `.ci/run`, and both were stopped once their
-amplifier spec groups had ended in ERROR, with the function and startup
-transients at tt past their time-outs on the shared cores (failure note
-'Transients past their time-outs with two runs on the cores').
-
-In `.ci/run` on a clean clone of 5887e6b, run alone, `signoff run` ended
-SIGNOFF PASS for the amplifier, the slow, hot crossing and the core, and
-SIGNOFF OPEN for the bias configuration, whose tail and feed headroom rows are
-open, with all four planted faults caught. The rows not met and the parts not
-built yet are listed in signoff/pending, which `make check` prints.
+The release has not been run to a verdict on this revision. The core's
+drawing still carries more than the kit's DC current limits, and the model's
+compression is not yet held against the transistors. Both are listed in
+signoff/pending with the figures of their attempts, together with the rows not
+met and the parts not built yet, which `make check` prints.
