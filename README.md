@@ -82,7 +82,8 @@ Python packages, which `make` installs from requirements.txt.
 passed in 37 minutes (197 CPU minutes on the eight cores, against 86 minutes
 and 417 CPU minutes on 2b63d54): 266 pytest tests passed, `make sim` ran its
 benches at tt, and `signoff run` ended SIGNOFF PASS for the amplifier (23 of
-23 spec items in 22 minutes, the 6 GHz rise 1.27 dB and drop 1.99 dB, all
+23 spec items in 22 minutes on the extracted core, the 6 GHz rise 1.27 dB
+and drop 1.99 dB, all
 three planted faults caught), the slow, hot crossing and the core, and SIGNOFF
 OPEN for the bias configuration, whose tail and feed headroom rows are open.
 Each bench's time a corner in that run is in doc/bench_times.md. The
