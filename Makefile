@@ -12,9 +12,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: sim check test layout model signoff pending crossings touchstone clean
 
-# typical corner, while designing
+# S-parameters and noise at the typical corner, while designing
+# The transients run in make check, which signs off every corner.
 sim: $(PYTHON) layout model
-	signoff sim signoff/taper_amp.toml sparam function --corner tt --samples 0
+	signoff sim signoff/taper_amp.toml sparam noise --corner tt --samples 0
 
 # tests, then sign-off on every configuration
 check: test signoff pending

@@ -11,9 +11,12 @@ lfeed feed vdd 1n
 
 * enable sequence, 100 ps edges, from a 50 ohm driver
 * The run starts from the started operating point with en high, so the first
-* falling edge turns off a fully biased amplifier at every corner.
-ven enable 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 65n 0 65.1n {vdd} 67n {vdd} 67.1n 0
-+ 87n 0 87.1n {vdd})
+* falling edge turns off a fully biased amplifier at every corner. The off
+* current is read 24 to 30 ns after that edge, where the supply current still
+* falls slowly: about 5 uA, against 1.5 uA after 60 ns, so the figure bounds
+* the leakage from above. The amplifier is off again within 3 ns of the glitch.
+ven enable 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 35n 0 35.1n {vdd} 37n {vdd} 37.1n 0
++ 47n 0 47.1n {vdd})
 rdriver enable en 50
 
 * source and load, 50 ohm a side
@@ -49,8 +52,9 @@ if rs_drop lt 0.1 or rs_drop gt 0.35
 else
 
 * A 20 ps step limit: with longer steps the pairs' non-quasi-static charges
-* stall ngspice (timestep too small) as the tails turn off.
-tran 10p 197n 0 20p
+* stall ngspice (timestep too small) as the tails turn off. The run ends
+* 110 ns after the last edge, past the turn-on row's 100 ns.
+tran 10p 157n 0 20p
 let en = v(en)
 let isupply = -i(vsupply)
 wrdata enable.dat en isupply

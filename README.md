@@ -51,7 +51,7 @@ environment in build/venv from requirements.txt on its first run.
 
 | Command | What it does |
 |---|---|
-| `make sim` | sparam and function benches at tt through `signoff sim`, printing their figures |
+| `make sim` | draws the core, then the sparam and noise benches on its extraction at tt through `signoff sim`, printing their figures (about two minutes) |
 | `make check` | the pytest tests, then the core's layout, the model, and `signoff run` on every configuration in signoff/, then the open items of signoff/pending; fails on SIGNOFF FAIL or ERROR |
 | `make layout` | draws the core into build/gds/ta_core.gds |
 | `make model` | compiles models/ta_gm_cell.va into build/model/ta_gm_cell.osdi |

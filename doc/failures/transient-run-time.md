@@ -47,3 +47,17 @@ others), with the figures of the same corner.
 | startup_enable | 1,026 | 114 | 48 ns, below 0.01% (tt) | 62.13 ns, 0.0016% (ss_hot) |
 | enable | 1,116 | 374 | 53 ns (ss_hot) | 52.59 ns, 1.96 uA (ss_hot) |
 | startup | 1,236 | 188 | below 0.01% (every corner) | 0.0003% (ss_hot) |
+
+**Second cut.** The enable bench's off interval was 60 ns and its low time
+after the glitch 20 ns, while the supply current falls below 10 uA within
+10 ns of the falling edge and is back at 1 uA within 3 ns of the glitch. With
+30 ns off and 10 ns after the glitch the run is 157 ns, still 110 ns after the
+last edge. The off current, read 24 to 30 ns after the edge, is 3.5 to
+4.9 uA (ss_cold, ff_cold, ss_hot) against about 1.5 uA after 60 ns: the supply
+current is still falling there, so the figure bounds the leakage from above
+against the 50 uA row. Turn-on is 41.8, 26.6 and 51.1 ns, and the runs took
+414, 346 and 328 s with two other workers on the cores (`signoff sim
+signoff/taper_amp.toml enable --corner ss_cold,ff_cold,ss_hot --samples 0`,
+extracted core). `make sim` runs the sparam and noise benches at tt only,
+so that the README's first command takes about two minutes; the function
+bench runs at every corner in `make check`.
