@@ -17,8 +17,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 sim: $(PYTHON) layout model
 	signoff sim signoff/taper_amp.toml sparam noise --corner tt --samples 0
 
-# tests, then sign-off on every configuration
-check: test signoff pending
+# tests and sign-off on every configuration, side by side, then the open items
+check: $(PYTHON)
+	$(MAKE) --no-print-directory -j 2 test signoff
+	$(MAKE) --no-print-directory pending
 
 # Python environment from requirements.txt
 $(PYTHON): requirements.txt

@@ -21,6 +21,12 @@ vp4 outn 0 dc 0 ac 0 portnum 4 z0 50
 
 xdut inp inn outp outn en vdd 0 ta_amp
 
+* sparse solver
+* KLU runs the sweep in a third of the time with the same figures, with the
+* shunt that it needs on the floating rppd bodies. The noise bench keeps the
+* default solver: with KLU, ngspice 45 ends its .noise run without output.
+.options klu rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -26,6 +26,12 @@ lreturn vss 0 0.3n
 
 xdut inp inn outp outn en vdd vss ta_amp
 
+* sparse solver
+* KLU runs the sweep in a third of the time with the same figures, with the
+* shunt that it needs on the floating rppd bodies. The noise bench keeps the
+* default solver: with KLU, ngspice 45 ends its .noise run without output.
+.options klu rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

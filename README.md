@@ -52,13 +52,13 @@ environment in build/venv from requirements.txt on its first run.
 | Command | What it does |
 |---|---|
 | `make sim` | draws the core, then the sparam and noise benches on its extraction at tt through `signoff sim`, printing their figures (about two minutes) |
-| `make check` | the pytest tests, then the core's layout, the model, and `signoff run` on every configuration in signoff/, then the open items of signoff/pending; fails on SIGNOFF FAIL or ERROR |
+| `make check` | the pytest tests beside the core's layout, the model and `signoff run` on every configuration in signoff/, then the open items of signoff/pending; fails on a failed test, SIGNOFF FAIL or ERROR |
 | `make layout` | draws the core into build/gds/ta_core.gds |
 | `make model` | compiles models/ta_gm_cell.va into build/model/ta_gm_cell.osdi |
 | `make touchstone` | four-port S-parameters of the extracted amplifier at the five corners, in build/touchstone/ |
 | `make crossings` | the benches at the corner crossings of crossings/taper_amp_crossings.toml, outside CI |
 
-`.ci/run` installs what CI needs and calls `make check`.
+`.ci/run` installs what CI needs and calls `make sim`, then `make check`, on a clean clone.
 
 ## 3. Tools
 
