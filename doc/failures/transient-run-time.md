@@ -61,3 +61,18 @@ signoff/taper_amp.toml enable --corner ss_cold,ff_cold,ss_hot --samples 0`,
 extracted core). `make sim` runs the sparam and noise benches at tt only,
 so that the README's first command takes about two minutes; the function
 bench runs at every corner in `make check`.
+
+**Solver of the sweeps.** With KLU and the shunt the sparam deck at ff_cold
+ran in 6.6 s against 17.0 s, with every figure the same to six digits, and
+`signoff sim signoff/taper_amp.toml sparam sparam_vss --corner tt --samples 0`
+gives the figures of the run before it (Sdd21 at 6 GHz 8.462 dB, common-mode
+mu 1.00045). The sparam and sparam_vss benches now use it, which matters
+most for the 30 mismatch samples of the Scd21 row. The noise bench keeps the
+default solver: with KLU, ngspice 45 ends its .noise run with no output. The
+model bench's block deck also keeps it: with KLU its DC sweeps take 12.7 s
+against 110 s, but its .ac gate admittances come out 2.4% lower (stage 1
+gate current at 1 GHz, imaginary part, 1.260 against 1.290 mA), with or
+without the shunt, while the operating point agrees to seven digits. That
+deck drives the gates through voltage-controlled sources, which the
+S-parameter deck has none of; the cause is not found, so the block deck stays
+on the solver whose admittances the model was fitted with.
