@@ -319,6 +319,29 @@ budget does not split further. The ladder and the amplifier take the same
 line resistance, Q = 10 at 10 GHz (failure note 'Line inductors with ten
 times the specified Q').
 
+### 7.1 Range of validity and corrected form
+
+The printed expression holds within 0.5 dB of the ideal ladder only below
+0.26 to 0.30 of the first gate section's cutoff (3.96 GHz at ff_cold to
+4.77 GHz at ss_hot), so its 6 and 10 GHz columns above carry the errors
+listed. A corrected form with each stage's own section cutoff in the peaking
+term (sections_root of the Error budget of the down-sized line gain, section
+8.2) is held by the project row budget_corrected to within 0.5 dB of the
+ladder at 2 and 6 GHz. The table below gives both forms' errors against the
+ladder, in dB, from `signoff sim signoff/taper_amp.toml budget --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on 953d30d, stages fitted on
+the schematic core.
+
+| Corner | Printed 2 GHz | Printed 6 GHz | Printed 10 GHz | Corrected 2 GHz | Corrected 6 GHz | Corrected 10 GHz | Corrected holds to (GHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.09 | 1.04 | 3.99 | -0.01 | 0.12 | 0.97 | 8.38 |
+| ss_cold | 0.08 | 1.00 | 3.92 | -0.01 | 0.09 | 0.92 | 8.57 |
+| ss_hot | 0.07 | 0.89 | 3.65 | -0.02 | 0.00 | 0.75 | 9.17 |
+| ff_cold | 0.12 | 1.29 | 4.63 | 0.02 | 0.30 | 1.33 | 7.13 |
+| ff_hot | 0.11 | 1.19 | 4.40 | 0.01 | 0.23 | 1.20 | 7.58 |
+
+No form holds at 10 GHz, and no row holds that point.
+
 ## 8. Planted faults
 
 Each planted fault is a patch that `signoff run` applies to a copy of the
