@@ -22,9 +22,9 @@ def main():
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
         operating, transistor_db = transistor_amplifier(env, folder)
-        stages, icm = fit_core(env, folder, operating)
+        stages, icm = fit_core(env, folder, operating, large_signal=True)
         model_db = model_sparam(env, folder, stages, icm)
-        ip1db = model_compression(env, folder, stages, icm)
+        ip1db = model_compression(env, folder, stages, icm)[0]
     except (DataError, SimulationError, OSError) as error:
         sys.exit(f"model.py: {error}")
 

@@ -11,30 +11,49 @@ module ta_gm_cell(gp, gn, dp, dn, vss);
     electrical gate_p, gate_n;
 
     // per-side values of the half circuit
-    parameter real gm    = 60m  from (0:inf);    // transconductance of one side, S
-    parameter real itail = 24m  from (0:inf);    // tail current, A
-    parameter real cgs   = 200f from [0:inf);    // gate to common source, F
-    parameter real cgd   = 80f  from [0:inf);    // gate to own drain, F
-    parameter real cn    = 80f  from [0:inf);    // gate to opposite drain, F
-    parameter real cdb   = 100f from [0:inf);    // drain to ground, F
-    parameter real gds   = 3m   from [0:inf);    // drain conductance, S
-    parameter real rg    = 1    from (0:inf);    // gate resistance, ohm
+    parameter real gm     = 60m  from (0:inf);    // transconductance of one side, S
+    parameter real itail  = 24m  from (0:inf);    // tail current, A
+    parameter real cgs    = 200f from [0:inf);    // gate to common source, F
+    parameter real cgd    = 80f  from [0:inf);    // gate to own drain, F
+    parameter real cn     = 80f  from [0:inf);    // gate to opposite drain, F
+    parameter real cdb    = 100f from [0:inf);    // drain to ground, F
+    parameter real gds    = 3m   from [0:inf);    // drain conductance, S
+    parameter real rg     = 1    from (0:inf);    // gate resistance, ohm
 
-    real vin, swing;
+    // large signal, from the block's DC sweeps
+    parameter real isteer = 12m  from (0:inf);    // steered current at full tanh, A
+    parameter real vfloor = 0.1;                  // drain voltage of no current, V
+    parameter real vknee  = 0.2  from (0:inf);    // drain limit knee width, V
+    parameter real vdrain = 0.9;                  // operating drain voltage, V
+
+    real vin, swing, side_p, side_n, limit_p, limit_n, lost_p, lost_n, slope;
 
     analog begin
         // gate resistance
         I(gp, gate_p) <+ V(gp, gate_p) / rg;
         I(gn, gate_n) <+ V(gn, gate_n) / rg;
 
-        // pair current, saturating at the tail current
-        vin   = V(gate_p, gate_n);
-        swing = itail / 2 * tanh(gm * vin / itail);
-        I(dp, vss) <+ itail / 2 + swing;
-        I(dn, vss) <+ itail / 2 - swing;
+        // tail current steered by the gates
+        vin    = V(gate_p, gate_n);
+        swing  = isteer * tanh(gm * vin / (2 * isteer));
+        side_p = itail / 2 + swing;
+        side_n = itail / 2 - swing;
 
-        // drain conductance, differential only
-        I(dp, dn) <+ gds / 2 * V(dp, dn);
+        // drain limit, the share each side keeps
+        limit_p = tanh((V(dp, vss) - vfloor) / vknee);
+        limit_n = tanh((V(dn, vss) - vfloor) / vknee);
+
+        // A side whose drain nears the common source loses current to the
+        // other side, as the tail still draws its whole current.
+        lost_p = side_p * (1 - limit_p);
+        lost_n = side_n * (1 - limit_n);
+        I(dp, vss) <+ side_p - lost_p + lost_n;
+        I(dn, vss) <+ side_n - lost_n + lost_p;
+
+        // drain conductance, differential only, less the limit's own slope
+        // at the operating point so that the small-signal gds stays fitted
+        slope = (1 - pow(tanh((vdrain - vfloor) / vknee), 2)) / vknee;
+        I(dp, dn) <+ (gds - itail * slope) / 2 * V(dp, dn);
 
         // gate capacitance
         I(gate_p, vss) <+ ddt(cgs * V(gate_p, vss));

@@ -10,4 +10,4 @@ from .ringing import second_peak_ratio
 from .noise import noise_figure_at, noise_figure_db
 from .spice_data import DataError, read_wrdata, require, signoff_file
 from .tone import (amplitude, crossings, envelope, period_edges, settle_time,
-                   window_mean)
+                   settled_amplitude, window_mean)

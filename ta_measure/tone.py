@@ -94,3 +94,22 @@ def settle_time(stamps, values, final, tolerance, start):
     boundary = final + np.copysign(tolerance, values[last] - final)
     fraction = (values[last] - boundary) / (values[last] - values[last + 1])
     return float(stamps[last] + fraction * (stamps[last + 1] - stamps[last]))
+
+
+def settled_amplitude(time, signal, frequency, start, periods, settled_db):
+    """Amplitude over a whole number of tone periods from start, whose two
+    halves must agree within settled_db."""
+    if int(periods) != periods or periods < 2 or periods % 2:
+        raise DataError(f"{periods} periods: the window needs an even number, two or more")
+    period = 1 / frequency
+    middle = start + periods / 2 * period
+    stop = start + periods * period
+    first = amplitude(time, signal, frequency, start, middle)
+    second = amplitude(time, signal, frequency, middle, stop)
+    if not first > 0 or not second > 0:
+        raise DataError(f"no tone at {frequency / 1e9:g} GHz in the window from {start:.4g} s")
+    drift = 20 * np.log10(second / first)
+    if abs(drift) > settled_db:
+        raise DataError(f"tone moves {drift:+.3f} dB across the window from {start:.4g} s, "
+                        f"more than {settled_db:g} dB, so the output has not settled")
+    return amplitude(time, signal, frequency, start, stop)

@@ -69,3 +69,16 @@ def compression_point(pin_dbm, gain_db, compression_db=COMPRESSION_DB):
 def power_dbm(amplitude, resistance):
     """Power of a sine of the given peak amplitude into a resistance."""
     return 10 * np.log10(np.asarray(amplitude, dtype=float) ** 2 / (2 * resistance) / 1e-3)
+
+
+def source_emf(pin_dbm, resistance):
+    """Open-circuit peak voltage of a source that makes pin_dbm available to a match."""
+    return np.sqrt(8 * resistance * 1e-3 * 10 ** (np.asarray(pin_dbm, dtype=float) / 10))
+
+
+def write_compression(path, pin_dbm, pout_dbm):
+    """A compression.dat of input power, output power and gain."""
+    with open(path, "w") as handle:
+        handle.write(" ".join(COLUMNS) + "\n")
+        for pin, pout in zip(pin_dbm, pout_dbm):
+            handle.write(f"{pin:.4f} {pout:.4f} {pout - pin:.4f}\n")

@@ -3,26 +3,41 @@
 # ==============================================================================
 import os
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from ta_measure import (DataError, amplitude, db, mixed_mode, read_wrdata, require,
+from ta_measure import (DataError, db, mixed_mode, read_wrdata, require, settled_amplitude,
                         single_ended)
 
-from .compression import compression_point, power_dbm
-from .fit import DRIVES, PINS, STAGES, fit_stage
+from .compression import (compression_point, power_dbm, read_compression, source_emf,
+                          write_compression)
+from .fit import DRIVES, PINS, STAGES, fit_drain_limit, fit_stage, fit_steering
 from .netlist import ROOT, amplifier_body, model_body
 from .spice import run_ngspice
 
 COMPARED = (2e9, 6e9, 10e9)
 FIT_SWEEP = "lin 10 1g 10g"
+# DC sweeps of the large-signal fit: differential gate voltage, and one drain
+# from near the common source to above its operating point
+GATE_SWEEP = (-0.8, 0.8, 0.04)
+DRAIN_SWEEP = (0.1, 0.1, 0.02)
+LARGE_SIGNAL = ("isteer", "vfloor", "vknee", "vdrain")
 TONE = 6e9
 SOURCE_OHM = 50
-# available input power, 2 dB steps
-TONE_DBM = np.arange(-40.0, 6.1, 2.0)
-TONE_STOP = 5.05e-9
-TONE_WINDOW = (3e-9, 5e-9)
+# Tone sweeps: available input power, and the measuring window as its start
+# and a whole number of periods. The model sweeps in 2 dB steps. The
+# transistors take six levels, from the operating point each, out past their
+# 1 dB point, at the step limit of the function bench that resolves 6 GHz.
+MODEL_DBM = np.arange(-40.0, 6.1, 2.0)
+MODEL_WINDOW = (3e-9, 12)
+TRANSISTOR_DBM = np.array([-30.0, -20.0, -6.0, -4.0, -2.0, 0.0])
+TRANSISTOR_WINDOW = (0.5e-9, 6)
+TRANSISTOR_STEP = "8p"
+TONE_MARGIN = 50e-12
+# the two halves of a window must agree, or the output is still moving
+SETTLED_DB = 0.05
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 S_NAMES = " ".join(f"s_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
 
@@ -123,7 +138,7 @@ wrdata {name}_s.dat {S_NAMES}
 # ------------------------------------------------------------------------------
 # Block admittances of the core
 # ------------------------------------------------------------------------------
-def block_deck(env, operating, cells=None, name="block"):
+def block_deck(env, operating, cells=None, name="block", large_signal=False):
     pins = [f"{kind}{stage}{side}" for stage in STAGES for kind in "gd" for side in "pn"]
     lines = ["* core admittances", includes(env, cells=cells).rstrip(),
              f"vsupply vdd 0 {operating['v(vdd)']:.6g}",
@@ -133,12 +148,18 @@ def block_deck(env, operating, cells=None, name="block"):
              "vigcm igcm_core igcm 0",
              "xgate inp inn linep linen linep linen igcm 0 ta_gate_net",
              "rinp inp 0 50", "rinn inn 0 50", "",
-             "* bias feeds through 1 H, drive through 1 F"]
+             "* bias feeds through 1 H, drive through 1 F",
+             "* gates at vgcm, split by a DC steering source of each stage"]
+    for stage in STAGES:
+        lines.append(f"vsteer_{stage} steer_{stage} 0 dc 0")
     for pin in pins:
-        bias = "igcm" if pin[0] == "g" else f"bias_{pin}"
+        bias = f"bias_{pin}"
         lines.append(f"lfeed_{pin} {pin} {bias} 1")
         if pin[0] == "d":
             lines.append(f"vbias_{pin} bias_{pin} 0 {operating[f'v(xdut.{pin})']:.6g}")
+        else:
+            half = 0.5 if pin[2] == "p" else -0.5
+            lines.append(f"esteer_{pin} bias_{pin} igcm steer_{pin[1]} 0 {half:g}")
         lines.append(f"cdrive_{pin} {pin} drive_{pin} 1")
         lines.append(f"vdrive_{pin} drive_{pin} 0 dc 0 ac 0")
 
@@ -161,13 +182,24 @@ def block_deck(env, operating, cells=None, name="block"):
             for pin in settings[drive]:
                 control.append(f"alter @vdrive_{pin}[acmag] = 0")
                 control.append(f"alter @vdrive_{pin}[acphase] = 0")
+
+    # DC sweeps of the large-signal fit
+    if large_signal:
+        for stage in STAGES:
+            drains = f"i(vbias_d{stage}p) i(vbias_d{stage}n)"
+            top = operating[f"v(xdut.d{stage}p)"] + DRAIN_SWEEP[1]
+            control.append(f"dc vsteer_{stage} " + " ".join(f"{value:g}" for value in GATE_SWEEP))
+            control.append(f"wrdata {name}_{stage}_steer.dat {drains}")
+            control.append(f"dc vbias_d{stage}p {DRAIN_SWEEP[0]:g} {top:.4g} {DRAIN_SWEEP[2]:g}")
+            control.append(f"wrdata {name}_{stage}_limit.dat {drains}")
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 
 
-def fit_core(env, folder, operating, cells=None, name="block"):
-    """Fitted stages and the vgcm reference current, extracted core unless cells are given."""
-    log = run_ngspice(block_deck(env, operating, cells, name), folder, name)
+def fit_core(env, folder, operating, cells=None, name="block", large_signal=False):
+    """Fitted stages and the vgcm reference current, extracted core unless cells
+    are given; with large_signal, the tanh and drain limit from DC sweeps too."""
+    log = run_ngspice(block_deck(env, operating, cells, name, large_signal), folder, name)
     names = [f"i(vbias_d{stage}{side})" for stage in STAGES for side in "pn"] + ["i(vigcm)"]
     dc = printed(log, names)
     stages = {}
@@ -181,16 +213,40 @@ def fit_core(env, folder, operating, cells=None, name="block"):
         # drain current leaves each bias source
         itail = -(dc[f"i(vbias_d{stage}p)"] + dc[f"i(vbias_d{stage}n)"])
         stages[stage] = fit_stage(frequency, currents, itail)
+        if large_signal:
+            stages[stage] = fit_large_signal(folder, name, stage, stages[stage],
+                                             operating[f"v(xdut.d{stage}p)"])
     icm = dc["i(vigcm)"]
     if not icm > 0:
         raise DataError(f"reference current into vgcm is {icm:.4g} A, not positive")
     return stages, icm
 
 
+def drain_currents(path, stage):
+    """Sweep voltage and the currents into the p and n drains of a stage's DC sweep."""
+    voltage, vectors = read_wrdata(path, 8, "v-sweep")
+    into_p, into_n = require(vectors, f"i(vbias_d{stage}p)", f"i(vbias_d{stage}n)")
+    # drain current leaves each bias source
+    return voltage, -into_p, -into_n
+
+
+def fit_large_signal(folder, name, stage, values, vdrain):
+    """Stage values with the tanh and drain limit fitted to its DC sweeps."""
+    vin, into_p, into_n = drain_currents(folder / f"{name}_{stage}_steer.dat", stage)
+    isteer = fit_steering(vin, into_p - into_n)[0]
+    vsweep, into_p, into_n = drain_currents(folder / f"{name}_{stage}_limit.dat", stage)
+    vfloor, vknee = fit_drain_limit(vsweep, (into_p - into_n) / 2, vdrain, values.itail)
+    return replace(values, isteer=isteer, vfloor=vfloor, vknee=vknee, vdrain=vdrain)
+
+
 # ------------------------------------------------------------------------------
 # Model amplifier
 # ------------------------------------------------------------------------------
 def model_deck(env, stages, icm, title, bench):
+    for stage, values in stages.items():
+        missing = [name for name in LARGE_SIGNAL if name not in values.as_dict()]
+        if missing:
+            raise DataError(f"stage {stage} has no {', '.join(missing)}: fit it with large_signal")
     cards = "\n".join(
         f".model ta_gm_stage{stage} ta_gm_cell "
         + " ".join(f"{name}={value:.6g}" for name, value in values.as_dict().items())
@@ -217,16 +273,36 @@ wrdata {name}_s.dat {S_NAMES}
 
 
 def model_compression(env, folder, stages, icm):
-    # Available power from the 100 ohm differential source, EMF split in two.
-    emf = np.sqrt(8 * 2 * SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, value in enumerate(emf):
-        control += [f"alter @vtonep[sin] = [ 0 {value / 2:.6g} {TONE:g} ]",
-                    f"alter @vtonen[sin] = [ 0 {-value / 2:.6g} {TONE:g} ]",
-                    f"tran 1p {TONE_STOP:g} {TONE_WINDOW[0] - 50e-12:g} 1p",
-                    f"wrdata tone_{index}.dat v(outp) v(outn)"]
-    control += [".endc", ".end"]
-    bench = f"""
+    """Input 1 dB point of the gm-cell amplifier; (point, input dBm, gain dB)."""
+    bench = TONE_BENCH + """
+xdut inp inn outp outn en vdd 0 ta_amp_model
+
+* The rppd terminations stall the trapezoidal start at -40 C.
+.option method=gear
+
+""" + tone_control(MODEL_DBM, MODEL_WINDOW, "1p", "1p", "tone")
+    run_ngspice(model_deck(env, stages, icm, "gm-cell compression", bench), folder, "compression")
+    return tone_point(folder, "tone", MODEL_DBM, MODEL_WINDOW, "compression.dat")
+
+
+def transistor_compression(env, folder, cells=None):
+    """Input 1 dB point of the amplifier on transistors, extracted core unless
+    cells are given; (point, input dBm, gain dB)."""
+    deck = ("* transistor compression\n" + includes(env, cells=cells) + amplifier_body()
+            + SUPPLY + TONE_BENCH + """
+xdut inp inn outp outn en vdd 0 ta_amp
+
+.save v(outp) v(outn)
+""" + tone_control(TRANSISTOR_DBM, TRANSISTOR_WINDOW, "2p", TRANSISTOR_STEP, "transistor_tone"))
+    run_ngspice(deck, folder, "transistor_tone")
+    return tone_point(folder, "transistor_tone", TRANSISTOR_DBM, TRANSISTOR_WINDOW,
+                      "transistor_compression.dat")
+
+
+# ------------------------------------------------------------------------------
+# Tone sweeps
+# ------------------------------------------------------------------------------
+TONE_BENCH = f"""
 * tone from 50 ohm a side, 50 ohm loads
 vtonep sourcep 0 dc 0 sin(0 1m {TONE:g})
 vtonen sourcen 0 dc 0 sin(0 -1m {TONE:g})
@@ -234,24 +310,37 @@ rsourcep sourcep inp {SOURCE_OHM}
 rsourcen sourcen inn {SOURCE_OHM}
 rloadp outp 0 {SOURCE_OHM}
 rloadn outn 0 {SOURCE_OHM}
+"""
 
-xdut inp inn outp outn en vdd 0 ta_amp_model
 
-* The rppd terminations stall the trapezoidal start at -40 C.
-.option method=gear
+def window_stop(window):
+    start, periods = window
+    return start + periods / TONE
 
-""" + "\n".join(control) + "\n"
-    run_ngspice(model_deck(env, stages, icm, "gm-cell compression", bench), folder, "compression")
+
+def tone_control(levels, window, print_step, max_step, name):
+    """One transient a level, each from the operating point, written to NAME_INDEX.dat."""
+    # Available power from the 100 ohm differential source, EMF split in two.
+    emf = source_emf(levels, 2 * SOURCE_OHM)
+    stop = window_stop(window) + TONE_MARGIN
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, value in enumerate(emf):
+        control += [f"alter @vtonep[sin] = [ 0 {value / 2:.6g} {TONE:g} ]",
+                    f"alter @vtonen[sin] = [ 0 {-value / 2:.6g} {TONE:g} ]",
+                    f"tran {print_step} {stop:.6g} {window[0] - TONE_MARGIN:.6g} {max_step}",
+                    f"wrdata {name}_{index}.dat v(outp) v(outn)"]
+    control += [".endc", ".end"]
+    return "\n".join(control) + "\n"
+
+
+def tone_point(folder, name, levels, window, table):
+    """Input 1 dB point of a tone sweep, its table written as a compression.dat."""
     output_dbm = []
-    for index in range(len(emf)):
-        time, vectors = read_wrdata(folder / f"tone_{index}.dat", 100, "time")
+    for index in range(len(levels)):
+        time, vectors = read_wrdata(folder / f"{name}_{index}.dat", 100, "time")
         outp, outn = require(vectors, "v(outp)", "v(outn)")
-        swing = amplitude(time, outp - outn, TONE, *TONE_WINDOW)
-        output_dbm.append(power_dbm(swing, 2 * SOURCE_OHM))
-    output_dbm = np.array(output_dbm)
-    gain_db = output_dbm - TONE_DBM
-    with open(folder / "compression.dat", "w") as handle:
-        handle.write("pin_dbm pout_dbm gain_db\n")
-        for row in zip(TONE_DBM, output_dbm, gain_db):
-            handle.write(" ".join(f"{value:.4f}" for value in row) + "\n")
-    return compression_point(TONE_DBM, gain_db)[0]
+        swing = settled_amplitude(time, outp - outn, TONE, window[0], window[1], SETTLED_DB)
+        output_dbm.append(float(power_dbm(swing, 2 * SOURCE_OHM)))
+    write_compression(folder / table, levels, output_dbm)
+    levels, _, gain_db = read_compression(folder / table)
+    return compression_point(levels, gain_db)[0], levels, gain_db

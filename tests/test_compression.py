@@ -1,12 +1,13 @@
 # ==============================================================================
-# test_compression.py  One dB compression point of power sweeps
+# test_compression.py  One dB compression point of power and tone sweeps
 # ==============================================================================
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 from ta_measure import DataError
-from ta_model import compression_point, read_compression
+from ta_model import compression_point, power_dbm, read_compression, source_emf
+from ta_model.runs import TONE, TRANSISTOR_WINDOW, tone_point, window_stop
 
 
 def write(path, pin, gain, header="pin_dbm pout_dbm gain_db"):
@@ -103,3 +104,84 @@ def test_damaged_file_fails(tmp_path, change, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(DataError, match="cannot read"):
         read_compression(tmp_path / "none.dat")
+
+
+# ------------------------------------------------------------------------------
+# Tone sweeps, from waveforms to the 1 dB point
+# ------------------------------------------------------------------------------
+def test_source_emf_of_known_power():
+    # 0 dBm available to 100 ohm is 0.632 V peak across the match, twice open
+    assert float(source_emf(0.0, 100)) == pytest.approx(2 * np.sqrt(2 * 100 * 1e-3), rel=1e-9)
+    assert float(source_emf(-6.0206, 100) / source_emf(0.0, 100)) == pytest.approx(0.5, rel=1e-4)
+
+
+def tanh_amplifier(folder, name, levels, scale, gain=2.0, load=100.0):
+    """Waveforms of a matched tanh amplifier driven at each available power."""
+    for index, level in enumerate(levels):
+        time = np.arange(0, window_stop(TRANSISTOR_WINDOW) + 60e-12, 4e-12)
+        across = float(source_emf(level, load)) / 2
+        output = gain * scale * np.tanh(across / scale * np.sin(2 * np.pi * TONE * time))
+        write_wrdata(folder / f"{name}_{index}.dat", time,
+                     {"v(outp)": output / 2, "v(outn)": -output / 2})
+
+
+def write_wrdata(path, time, columns):
+    names = ["time"] + list(columns)
+    table = np.column_stack([time] + list(columns.values()))
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def exact_tanh_point(scale, load=100.0):
+    # fundamental of tanh against its small-signal slope, 1 dB down
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+
+    def drop(peak):
+        fundamental = 2 * np.mean(np.tanh(peak / scale * np.sin(phase)) * np.sin(phase)) * scale
+        return 20 * np.log10(fundamental / peak) + 1
+
+    peak = brentq(drop, 0.1 * scale, 3 * scale)
+    return float(power_dbm(peak, load))
+
+
+def test_tone_sweep_finds_tanh_point(tmp_path):
+    # a tanh with its 1 dB point near -2.9 dBm, on the transistor levels
+    levels = np.array([-30.0, -20.0, -6.0, -4.0, -2.0, 0.0])
+    tanh_amplifier(tmp_path, "tone", levels, 0.45)
+    point, read_levels, gain = tone_point(tmp_path, "tone", levels, TRANSISTOR_WINDOW, "c.dat")
+    assert np.allclose(read_levels, levels)
+    assert gain[0] == pytest.approx(20 * np.log10(2), abs=0.01)
+    assert point == pytest.approx(exact_tanh_point(0.45), abs=0.15)
+
+    # twice the tanh scale moves the point up 6 dB
+    tanh_amplifier(tmp_path, "wide", levels + 6.02, 0.9)
+    wide = tone_point(tmp_path, "wide", levels + 6.02, TRANSISTOR_WINDOW, "w.dat")[0]
+    assert wide - point == pytest.approx(6.02, abs=0.05)
+
+
+def test_tone_sweep_fails_on_missing_and_garbled_levels(tmp_path):
+    levels = np.array([-30.0, -20.0, -6.0, -4.0, -2.0, 0.0])
+    tanh_amplifier(tmp_path, "tone", levels, 0.45)
+    (tmp_path / "tone_3.dat").unlink()
+    with pytest.raises(DataError, match="cannot read"):
+        tone_point(tmp_path, "tone", levels, TRANSISTOR_WINDOW, "c.dat")
+
+    tanh_amplifier(tmp_path, "tone", levels, 0.45)
+    text = (tmp_path / "tone_2.dat").read_text()
+    (tmp_path / "tone_2.dat").write_text(text.replace("v(outn)", "v(out_n)"))
+    with pytest.raises(DataError, match="missing"):
+        tone_point(tmp_path, "tone", levels, TRANSISTOR_WINDOW, "c.dat")
+
+    # a run cut short of its window
+    tanh_amplifier(tmp_path, "tone", levels, 0.45)
+    lines = (tmp_path / "tone_4.dat").read_text().splitlines()
+    (tmp_path / "tone_4.dat").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(DataError, match="outside"):
+        tone_point(tmp_path, "tone", levels, TRANSISTOR_WINDOW, "c.dat")
+
+
+def test_tone_sweep_fails_without_compression(tmp_path):
+    levels = np.array([-30.0, -20.0, -6.0, -4.0, -2.0, 0.0])
+    tanh_amplifier(tmp_path, "tone", levels, 3.0)
+    with pytest.raises(DataError, match="never falls"):
+        tone_point(tmp_path, "tone", levels, TRANSISTOR_WINDOW, "c.dat")

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_model.py  gm cell fit and compression point checks
+# test_model.py  gm cell fits and compression point checks
 # ==============================================================================
 import numpy as np
 import pytest
@@ -7,6 +7,8 @@ from scipy.optimize import brentq
 
 from ta_measure import DataError
 from ta_model import Stage, compression_point, fit_stage, model_body, power_dbm, stage_currents
+from ta_model.fit import drain_sweep_current, fit_drain_limit, fit_steering, steering_current
+from ta_model.runs import model_deck
 
 FREQUENCY = np.linspace(1e9, 10e9, 10)
 KNOWN = Stage(gm=74e-3, itail=24e-3, cgs=260e-15, cgd=70e-15, cn=73e-15, cdb=143e-15,
@@ -114,3 +116,76 @@ def test_model_body_needs_one_core(tmp_path):
     top.write_text(".subckt ta_amp a b\nr1 a b 1\n.ends ta_amp\n")
     with pytest.raises(DataError):
         model_body(top)
+
+
+# ------------------------------------------------------------------------------
+# Large signal, DC sweeps
+# ------------------------------------------------------------------------------
+GATE = np.arange(-0.8, 0.801, 0.04)
+DRAIN = np.arange(1.0, 0.099, -0.02)
+VDRAIN = 0.887
+
+
+def test_steering_fit_recovers_known_tanh():
+    # with a pair offset of 0.2 mA, which the odd part removes
+    current = steering_current(GATE, 74e-3, 15.9e-3) + 0.2e-3
+    isteer, slope = fit_steering(GATE, current)
+    assert isteer == pytest.approx(15.9e-3, rel=1e-3)
+    assert slope == pytest.approx(74e-3, rel=1e-3)
+
+
+def test_steering_fit_sees_doubled_current():
+    wide = 2 * GATE
+    isteer = fit_steering(wide, steering_current(wide, 74e-3, 2 * 15.9e-3))[0]
+    assert isteer == pytest.approx(2 * 15.9e-3, rel=1e-3)
+
+
+def test_steering_fit_rejects_swapped_drains_and_garbled_sweeps():
+    with pytest.raises(DataError, match="swapped"):
+        fit_steering(GATE, -steering_current(GATE, 74e-3, 15.9e-3))
+    garbled = steering_current(GATE, 74e-3, 15.9e-3)
+    garbled[5] = np.nan
+    with pytest.raises(DataError, match="nan"):
+        fit_steering(GATE, garbled)
+    with pytest.raises(DataError, match="equal"):
+        fit_steering(GATE, steering_current(GATE, 74e-3, 15.9e-3)[:-1])
+    with pytest.raises(DataError, match="too short"):
+        fit_steering(GATE[10:-10], steering_current(GATE[10:-10], 74e-3, 150e-3))
+
+
+def test_steering_fit_rejects_another_curve():
+    # a hard clip is no tanh
+    with pytest.raises(DataError, match="no tanh"):
+        fit_steering(GATE, np.clip(74e-3 * GATE, -12e-3, 12e-3))
+
+
+def test_drain_limit_fit_recovers_known_limit():
+    current = drain_sweep_current(DRAIN, 24.4e-3, 4.4e-3, 0.118, 0.195, VDRAIN) + 0.05e-3
+    vfloor, vknee = fit_drain_limit(DRAIN, current, VDRAIN, 24.4e-3)
+    assert vfloor == pytest.approx(0.118, abs=1e-3)
+    assert vknee == pytest.approx(0.195, rel=1e-2)
+
+
+def test_drain_limit_fit_sees_doubled_knee():
+    current = drain_sweep_current(DRAIN, 24.4e-3, 4.4e-3, 0.0, 0.39, VDRAIN)
+    vknee = fit_drain_limit(DRAIN, current, VDRAIN, 24.4e-3)[1]
+    assert vknee == pytest.approx(0.39, rel=1e-2)
+
+
+def test_drain_limit_fit_rejects_reversed_and_short_sweeps():
+    current = drain_sweep_current(DRAIN, 24.4e-3, 4.4e-3, 0.118, 0.195, VDRAIN)
+    with pytest.raises(DataError, match="too short or reversed"):
+        fit_drain_limit(DRAIN, -current, VDRAIN, 24.4e-3)
+    with pytest.raises(DataError, match="bracket"):
+        fit_drain_limit(DRAIN[25:], current[25:], VDRAIN, 24.4e-3)
+    with pytest.raises(DataError, match="too short"):
+        fit_drain_limit(DRAIN[:20], current[:20], VDRAIN, 24.4e-3)
+    garbled = current.copy()
+    garbled[3] = np.inf
+    with pytest.raises(DataError, match="nan or inf"):
+        fit_drain_limit(DRAIN, garbled, VDRAIN, 24.4e-3)
+
+
+def test_model_card_needs_the_large_signal_fit():
+    with pytest.raises(DataError, match="large_signal"):
+        model_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, {1: KNOWN}, 1e-3, "t", "")

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_tone.py  Tone fit, envelope, averages and edges
+# test_tone.py  Tone fit, envelope, averages, edges and short windows
 # ==============================================================================
 import math
 
@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from ta_measure import (DataError, amplitude, crossings, envelope, settle_time,
-                        window_mean)
+                        settled_amplitude, window_mean)
 
 TONE = 6e9
 
@@ -71,3 +71,35 @@ def test_settle_time():
     assert settle_time(stamps, np.ones(6), 1.0, 0.02, -1.0) == -1.0
     with pytest.raises(DataError, match="end of the run"):
         settle_time(stamps, values[::-1], 1.0, 0.02, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Settled amplitude of a short window
+# ------------------------------------------------------------------------------
+def test_settled_amplitude_of_a_known_tone():
+    time = uneven_time(4e-9, 6e-12)
+    signal = 0.25 * np.sin(2 * math.pi * TONE * time + 0.3) + 0.02
+    found = settled_amplitude(time, signal, TONE, 1.5e-9, 12, 0.05)
+    assert abs(20 * math.log10(found / 0.25)) < 0.01
+    doubled = settled_amplitude(time, 2 * signal, TONE, 1.5e-9, 12, 0.05)
+    assert doubled / found == pytest.approx(2, rel=1e-6)
+
+
+def test_settled_amplitude_fails_on_a_moving_tone():
+    # 0.2 dB of rise over the window, as an output still charging
+    time = uneven_time(4e-9, 6e-12)
+    level = 0.25 * 10 ** (0.2 / 20 * (time - 1.5e-9) / 2e-9)
+    with pytest.raises(DataError, match="not settled"):
+        settled_amplitude(time, level * np.sin(2 * math.pi * TONE * time), TONE, 1.5e-9, 12, 0.05)
+
+
+def test_settled_amplitude_needs_whole_even_periods_in_the_run():
+    time = uneven_time(4e-9, 6e-12)
+    signal = np.sin(2 * math.pi * TONE * time)
+    for periods in (11, 1, 12.5):
+        with pytest.raises(DataError, match="even number"):
+            settled_amplitude(time, signal, TONE, 1.5e-9, periods, 0.05)
+    with pytest.raises(DataError, match="outside"):
+        settled_amplitude(time, signal, TONE, 3e-9, 12, 0.05)
+    with pytest.raises(DataError, match="no tone"):
+        settled_amplitude(time, 0 * signal, TONE, 1.5e-9, 12, 0.05)
