@@ -342,7 +342,8 @@ def tone_point(folder, name, levels, window, table):
     """Input 1 dB point of a tone sweep, its table written as a compression.dat."""
     output_dbm = []
     for index in range(len(levels)):
-        time, vectors = read_wrdata(folder / f"{name}_{index}.dat", 100, "time")
+        # the window's own count of points is checked by the amplitude fit
+        time, vectors = read_wrdata(folder / f"{name}_{index}.dat", 8 * window[1], "time")
         outp, outn = require(vectors, "v(outp)", "v(outn)")
         swing = settled_amplitude(time, outp - outn, TONE, window[0], window[1], SETTLED_DB)
         output_dbm.append(float(power_dbm(swing, 2 * SOURCE_OHM)))
