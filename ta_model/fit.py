@@ -142,10 +142,13 @@ def stage_currents(stage, frequency):
 # Large signal, from DC sweeps of the block
 # ------------------------------------------------------------------------------
 # The tanh scale is set so that the fundamental of a sine through the tanh
-# falls 1 dB at the same peak gate voltage as through the block's transfer.
-# A least-squares fit of the transfer itself weighs the large inputs, where
-# the pair saturates harder than a tanh, and compresses early in a tone.
-STEER_DB = 1.0
+# falls STEER_DB at the same peak gate voltage as through the block's
+# transfer. A least-squares fit of the transfer itself weighs the large
+# inputs, where the pair saturates harder than a tanh, and compresses early
+# in a tone. The pairs compress less in a 6 GHz tone than in their DC
+# transfer, which a 1 dB match left 0.8 to 1.0 dB pessimistic at tt and
+# ss_cold, so the match is made at half a dB, where the two differ less.
+STEER_DB = 0.5
 
 # The two must also agree at half that depth within this share of the
 # amplitude, or the transfer is no tanh.
@@ -161,6 +164,7 @@ FIT_TOLERANCE = 0.03
 # half width of the local fit of the drain slope at the operating point
 SLOPE_SPAN = 0.06
 MIN_SWEEP = 8
+ZERO_VOLT = 1e-9
 PHASES = np.linspace(0, 2 * np.pi, 512, endpoint=False)
 
 
@@ -215,6 +219,9 @@ def _depth_peak(transfer, slope, depth_db, highest):
     if fundamental_drop_db(transfer, highest, slope) > -depth_db:
         raise DataError(f"the fundamental falls less than {depth_db:g} dB up to "
                         f"{highest:.3g} V, so the gate sweep is too short")
+    if fundamental_drop_db(transfer, highest / 1000, slope) <= -depth_db:
+        raise DataError(f"the fundamental is already {depth_db:g} dB below the fitted "
+                        f"slope at {highest / 1000:.3g} V, so the transfer is no tanh")
     return brentq(lambda peak: fundamental_drop_db(transfer, peak, slope) + depth_db,
                   highest / 1000, highest)
 
@@ -227,16 +234,18 @@ def fit_steering(vin, differential, depth_db=STEER_DB):
         raise DataError(f"gate sweep {vin[0]:.3g} to {vin[-1]:.3g} V must reach "
                         f"0.1 V each way")
 
-    # odd part, free of the pair's offset
+    # odd part, free of the pair's offset; a stepped sweep's zero can land a
+    # rounding error away from zero, which the spline would take as a point
     highest = min(-vin[0], vin[-1])
-    voltage = vin[(vin > 0) & (vin <= highest)]
+    voltage = vin[(vin > ZERO_VOLT) & (vin <= highest)]
     odd = (np.interp(voltage, vin, differential) - np.interp(-voltage, vin, differential)) / 2
 
-    # small-signal slope, a v + b v^3 + c v^5 over the first seven points
-    if voltage.size < 7:
-        raise DataError("fewer than seven gate points each way")
-    basis = np.column_stack([voltage[:7] ** power for power in (1, 3, 5)])
-    slope = float(np.linalg.lstsq(basis, odd[:7], rcond=None)[0][0])
+    # Small-signal slope, odd terms to v^7 over the first nine points. Its
+    # error is taken up by the depth, so a part in 10^4 matters at half a dB.
+    if voltage.size < 9:
+        raise DataError("fewer than nine gate points each way")
+    basis = np.column_stack([voltage[:9] ** power for power in (1, 3, 5, 7)])
+    slope = float(np.linalg.lstsq(basis, odd[:9], rcond=None)[0][0])
     if not slope > 0:
         raise DataError(f"drain current falls with the gate voltage ({slope:.4g} S), "
                         f"so a pair of pins is swapped")

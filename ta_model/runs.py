@@ -19,22 +19,26 @@ from .spice import run_ngspice
 
 COMPARED = (2e9, 6e9, 10e9)
 FIT_SWEEP = "lin 10 1g 10g"
-# DC sweeps of the large-signal fit: differential gate voltage, and one drain
-# from near the common source to above its operating point
-GATE_SWEEP = (-0.8, 0.8, 0.04)
-DRAIN_SWEEP = (0.1, 0.1, 0.02)
+# DC sweeps of the large-signal fit. The gate sweep reaches past the peak
+# gate voltage of the 1 dB fit (0.47 V at ff_hot), and the drain sweep shifts
+# the p drains from where the highest reaches 0.1 V to above every operating
+# point, with five points in the fit's slope span.
+GATE_SWEEP = (-0.64, 0.64, 0.04)
+DRAIN_SWEEP = (0.1, 0.09, 0.03)
 LARGE_SIGNAL = ("isteer", "vfloor", "vknee", "vdrain")
 TONE = 6e9
 SOURCE_OHM = 50
 # Tone sweeps: available input power, and the measuring window as its start
-# and a whole number of periods. The model sweeps in 2 dB steps. The
-# transistors take six levels, from the operating point each, out past their
-# 1 dB point, at the step limit of the function bench that resolves 6 GHz.
-# Their output settles within two periods of the tone's start, so the window
-# takes the four periods after those two.
-MODEL_DBM = np.arange(-40.0, 6.1, 2.0)
+# and a whole number of periods. Both sweeps take 1 dB steps around the
+# 1 dB points, where 2 dB steps put a tanh's point 0.09 dB low, and the model
+# 2 dB steps below. The transistors take two small-signal levels and 1 dB
+# steps from -5 to -1 dBm, past their points of -3.5 to -2.7 dBm, each from
+# the operating point, at the step limit of the function bench that resolves
+# 6 GHz. Their output settles within two periods of the tone's start, so the
+# window takes the four periods after those two.
+MODEL_DBM = np.concatenate((np.arange(-40.0, -6.0, 2.0), np.arange(-6.0, 6.1, 1.0)))
 MODEL_WINDOW = (3e-9, 12)
-TRANSISTOR_DBM = np.array([-30.0, -20.0, -6.0, -4.0, -2.0, 0.0])
+TRANSISTOR_DBM = np.array([-30.0, -20.0, -5.0, -4.0, -3.0, -2.0, -1.0])
 TRANSISTOR_WINDOW = (2 / TONE, 4)
 TRANSISTOR_STEP = "8p"
 TONE_MARGIN = 50e-12
@@ -140,8 +144,21 @@ wrdata {name}_s.dat {S_NAMES}
 # ------------------------------------------------------------------------------
 # Block admittances of the core
 # ------------------------------------------------------------------------------
+def block_pins():
+    return [f"{kind}{stage}{side}" for stage in STAGES for kind in "gd" for side in "pn"]
+
+
+def drain_shifts(operating):
+    """Steps of the common shift of the p drains, from where the highest drain
+    reaches the sweep's floor to above every operating point."""
+    highest = max(operating[f"v(xdut.d{stage}p)"] for stage in STAGES)
+    low = -int(np.ceil((highest - DRAIN_SWEEP[0]) / DRAIN_SWEEP[2] - 1e-9))
+    high = int(np.ceil(DRAIN_SWEEP[1] / DRAIN_SWEEP[2] - 1e-9))
+    return low * DRAIN_SWEEP[2], high * DRAIN_SWEEP[2]
+
+
 def block_deck(env, operating, cells=None, name="block", large_signal=False):
-    pins = [f"{kind}{stage}{side}" for stage in STAGES for kind in "gd" for side in "pn"]
+    pins = block_pins()
     lines = ["* core admittances", includes(env, cells=cells).rstrip(),
              f"vsupply vdd 0 {operating['v(vdd)']:.6g}",
              "ven enable 0 {vdd}", "rdriver enable en 50", "",
@@ -151,17 +168,20 @@ def block_deck(env, operating, cells=None, name="block", large_signal=False):
              "xgate inp inn linep linen linep linen igcm 0 ta_gate_net",
              "rinp inp 0 50", "rinn inn 0 50", "",
              "* bias feeds through 1 H, drive through 1 F",
-             "* gates at vgcm, split by a DC steering source of each stage"]
-    for stage in STAGES:
-        lines.append(f"vsteer_{stage} steer_{stage} 0 dc 0")
+             "* gates at vgcm, split by one DC steering source for every stage",
+             "* p drains moved together by one DC shift source",
+             "vsteer steer 0 dc 0",
+             "vshift shift 0 dc 0"]
     for pin in pins:
         bias = f"bias_{pin}"
         lines.append(f"lfeed_{pin} {pin} {bias} 1")
         if pin[0] == "d":
-            lines.append(f"vbias_{pin} bias_{pin} 0 {operating[f'v(xdut.{pin})']:.6g}")
+            drain = operating[f"v(xdut.{pin})"]
+            ground = "shift" if pin[2] == "p" else "0"
+            lines.append(f"vbias_{pin} {bias} {ground} {drain:.6g}")
         else:
             half = 0.5 if pin[2] == "p" else -0.5
-            lines.append(f"esteer_{pin} bias_{pin} igcm steer_{pin[1]} 0 {half:g}")
+            lines.append(f"esteer_{pin} {bias} igcm steer 0 {half:g}")
         lines.append(f"cdrive_{pin} {pin} drive_{pin} 1")
         lines.append(f"vdrive_{pin} drive_{pin} 0 dc 0 ac 0")
 
@@ -185,15 +205,15 @@ def block_deck(env, operating, cells=None, name="block", large_signal=False):
                 control.append(f"alter @vdrive_{pin}[acmag] = 0")
                 control.append(f"alter @vdrive_{pin}[acphase] = 0")
 
-    # DC sweeps of the large-signal fit
+    # The stages share no DC path that a steering or a drain moves, so one
+    # sweep takes all three.
     if large_signal:
-        for stage in STAGES:
-            drains = f"i(vbias_d{stage}p) i(vbias_d{stage}n)"
-            top = operating[f"v(xdut.d{stage}p)"] + DRAIN_SWEEP[1]
-            control.append(f"dc vsteer_{stage} " + " ".join(f"{value:g}" for value in GATE_SWEEP))
-            control.append(f"wrdata {name}_{stage}_steer.dat {drains}")
-            control.append(f"dc vbias_d{stage}p {DRAIN_SWEEP[0]:g} {top:.4g} {DRAIN_SWEEP[2]:g}")
-            control.append(f"wrdata {name}_{stage}_limit.dat {drains}")
+        drains = " ".join(f"i(vbias_d{stage}{side})" for stage in STAGES for side in "pn")
+        low, high = drain_shifts(operating)
+        control.append("dc vsteer " + " ".join(f"{value:g}" for value in GATE_SWEEP))
+        control.append(f"wrdata {name}_steer.dat {drains}")
+        control.append(f"dc vshift {low:.4g} {high:.4g} {DRAIN_SWEEP[2]:g}")
+        control.append(f"wrdata {name}_limit.dat {drains}")
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 
@@ -234,10 +254,10 @@ def drain_currents(path, stage):
 
 def fit_large_signal(folder, name, stage, values, vdrain):
     """Stage values with the tanh and drain limit fitted to its DC sweeps."""
-    vin, into_p, into_n = drain_currents(folder / f"{name}_{stage}_steer.dat", stage)
+    vin, into_p, into_n = drain_currents(folder / f"{name}_steer.dat", stage)
     isteer = fit_steering(vin, into_p - into_n)[0]
-    vsweep, into_p, into_n = drain_currents(folder / f"{name}_{stage}_limit.dat", stage)
-    vfloor, vknee = fit_drain_limit(vsweep, (into_p - into_n) / 2, vdrain, values.itail)
+    shift, into_p, into_n = drain_currents(folder / f"{name}_limit.dat", stage)
+    vfloor, vknee = fit_drain_limit(vdrain + shift, (into_p - into_n) / 2, vdrain, values.itail)
     return replace(values, isteer=isteer, vfloor=vfloor, vknee=vknee, vdrain=vdrain)
 
 
@@ -295,8 +315,9 @@ def transistor_compression(env, folder, cells=None):
 xdut inp inn outp outn en vdd 0 ta_amp
 
 * KLU halves the transient's time on the extracted core, with the same tone
-* to 0.01 dB, while it slows the operating point and .ac of the fit.
-.option klu
+* to 0.01 dB, while it slows the operating point and .ac of the fit. The
+* shunt lets it start past the rppd bodies' floating nets.
+.options klu rshunt=1e12
 .save v(outp) v(outn)
 """ + tone_control(TRANSISTOR_DBM, TRANSISTOR_WINDOW, "2p", TRANSISTOR_STEP, "transistor_tone"))
     run_ngspice(deck, folder, "transistor_tone")

@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 
 from ta_measure import DataError
 from ta_model import compression_point, power_dbm, read_compression, source_emf
-from ta_model.runs import TONE, TRANSISTOR_WINDOW, tone_point, window_stop
+from ta_model.runs import TONE, TRANSISTOR_DBM, TRANSISTOR_WINDOW, tone_point, window_stop
 
 
 def write(path, pin, gain, header="pin_dbm pout_dbm gain_db"):
@@ -146,12 +146,12 @@ def exact_tanh_point(scale, load=100.0):
 
 def test_tone_sweep_finds_tanh_point(tmp_path):
     # a tanh with its 1 dB point near -2.9 dBm, on the transistor levels
-    levels = np.array([-30.0, -20.0, -6.0, -4.0, -2.0, 0.0])
+    levels = TRANSISTOR_DBM
     tanh_amplifier(tmp_path, "tone", levels, 0.45)
     point, read_levels, gain = tone_point(tmp_path, "tone", levels, TRANSISTOR_WINDOW, "c.dat")
     assert np.allclose(read_levels, levels)
     assert gain[0] == pytest.approx(20 * np.log10(2), abs=0.01)
-    assert point == pytest.approx(exact_tanh_point(0.45), abs=0.15)
+    assert point == pytest.approx(exact_tanh_point(0.45), abs=0.02)
 
     # twice the tanh scale moves the point up 6 dB
     tanh_amplifier(tmp_path, "wide", levels + 6.02, 0.9)

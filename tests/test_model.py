@@ -1,6 +1,10 @@
 # ==============================================================================
 # test_model.py  gm cell fits and compression point checks
 # ==============================================================================
+import sys
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy.optimize import brentq
@@ -8,8 +12,9 @@ from scipy.optimize import brentq
 from ta_measure import DataError
 from ta_model import Stage, compression_point, fit_stage, model_body, power_dbm, stage_currents
 from ta_model.fit import drain_sweep_current, fit_drain_limit, fit_steering, steering_current
-from ta_model.runs import model_deck
+from ta_model.runs import GATE_SWEEP, block_deck, drain_shifts, model_deck
 
+ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = np.linspace(1e9, 10e9, 10)
 KNOWN = Stage(gm=74e-3, itail=24e-3, cgs=260e-15, cgd=70e-15, cn=73e-15, cdb=143e-15,
               gds=4.2e-3, rg=1.3)
@@ -189,3 +194,37 @@ def test_drain_limit_fit_rejects_reversed_and_short_sweeps():
 def test_model_card_needs_the_large_signal_fit():
     with pytest.raises(DataError, match="large_signal"):
         model_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, {1: KNOWN}, 1e-3, "t", "")
+
+
+# ------------------------------------------------------------------------------
+# Block deck sweeps and the bench's corners
+# ------------------------------------------------------------------------------
+OPERATING = {"v(vdd)": 1.177, "v(xdut.d1p)": 0.887, "v(xdut.d1n)": 0.887, "v(xdut.d2p)": 0.923,
+             "v(xdut.d2n)": 0.923, "v(xdut.d3p)": 0.957, "v(xdut.d3n)": 0.957}
+
+
+def test_drain_shift_takes_the_highest_drain_to_the_floor():
+    low, high = drain_shifts(OPERATING)
+    assert low == pytest.approx(-0.87) and high == pytest.approx(0.09)
+    # stage 3 reaches 0.087 V, stage 1 0.017 V, every one past the fit's span above
+    assert 0.957 + low <= 0.1 and 0.887 + low == pytest.approx(0.017)
+    swapped = dict(OPERATING, **{"v(xdut.d1p)": 0.957, "v(xdut.d3p)": 0.887})
+    assert drain_shifts(swapped) == pytest.approx((low, high))
+
+
+def test_block_deck_sweeps_every_stage_at_once():
+    deck = block_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, OPERATING, large_signal=True)
+    sweeps = [line for line in deck.splitlines() if line.startswith("dc ")]
+    assert sweeps == ["dc vsteer -0.64 0.64 0.04", "dc vshift -0.87 0.09 0.03"]
+    assert deck.count("igcm steer 0") == 6 and deck.count(" shift 0.") == 3
+    # the n drains stay at their operating point
+    assert "vbias_d1n bias_d1n 0 0.887" in deck
+    assert -GATE_SWEEP[0] == GATE_SWEEP[1] and 0.0 in np.round(np.arange(*GATE_SWEEP[:2], GATE_SWEEP[2]), 9)
+
+
+def test_model_bench_tone_corners_are_the_rows():
+    sys.path.insert(0, str(ROOT / "benches"))
+    from model import COMPRESSION_CORNERS
+    config = tomllib.loads((ROOT / "signoff" / "taper_amp.toml").read_text())
+    row = [spec for spec in config["spec"] if spec["figure"] == "model.ip1db_error_db"]
+    assert len(row) == 1 and tuple(row[0]["corners"]) == COMPRESSION_CORNERS
