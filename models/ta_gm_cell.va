@@ -26,16 +26,19 @@ module ta_gm_cell(gp, gn, dp, dn, vss);
     parameter real vknee  = 0.2  from (0:inf);    // drain limit knee width, V
     parameter real vdrain = 0.9;                  // operating drain voltage, V
 
-    real vin, swing, side_p, side_n, limit_p, limit_n, lost_p, lost_n, slope;
+    real vin, kept, swing, side_p, side_n, limit_p, limit_n, lost_p, lost_n, slope;
 
     analog begin
         // gate resistance
         I(gp, gate_p) <+ V(gp, gate_p) / rg;
         I(gn, gate_n) <+ V(gn, gate_n) / rg;
 
-        // tail current steered by the gates
+        // Tail current steered by the gates. The steering is raised by what
+        // the drain limit takes back at the operating point, so that with the
+        // drains there the cell steers isteer tanh(gm vin / (2 isteer)).
         vin    = V(gate_p, gate_n);
-        swing  = isteer * tanh(gm * vin / (2 * isteer));
+        kept   = tanh((vdrain - vfloor) / vknee);
+        swing  = isteer * tanh(gm * vin / (2 * isteer)) / (2 * kept - 1);
         side_p = itail / 2 + swing;
         side_n = itail / 2 - swing;
 
@@ -52,7 +55,7 @@ module ta_gm_cell(gp, gn, dp, dn, vss);
 
         // drain conductance, differential only, less the limit's own slope
         // at the operating point so that the small-signal gds stays fitted
-        slope = (1 - pow(tanh((vdrain - vfloor) / vknee), 2)) / vknee;
+        slope = (1 - kept * kept) / vknee;
         I(dp, dn) <+ (gds - itail * slope) / 2 * V(dp, dn);
 
         // gate capacitance

@@ -156,6 +156,7 @@ SHAPE_TOLERANCE = 0.08
 
 # The drain limit is fitted out to where a side has lost 30% of its current.
 DRAIN_RANGE = 0.3
+KEPT_LEAST = 0.9
 
 # A fit whose rms error exceeds this share of the largest fitted current
 # describes some other curve.
@@ -305,4 +306,10 @@ def fit_drain_limit(vsweep, half, vdrain, itail):
     spread = np.sqrt(np.mean(result.fun ** 2)) / np.max(np.abs(residual[fitted]))
     if spread > FIT_TOLERANCE:
         raise DataError(f"the drain limit fits the drain sweep only to {spread:.1%}")
+
+    # the cell divides its steering by what the limit leaves at the operating point
+    kept = float(drain_limit(vdrain, vfloor, vknee))
+    if kept < KEPT_LEAST:
+        raise DataError(f"the drain limit keeps only {kept:.1%} of a side's current at "
+                        f"the operating point")
     return vfloor, vknee
