@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ta_measure import DataError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+COMPRESSION_CORNERS = ("tt", "ss_cold", "ff_hot")
 FREQUENCIES = ("2g", "6g", "10g")
 LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
@@ -18,6 +19,8 @@ LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 PARAMETERS = (("gm", "gm (mS)", 1e3), ("itail", "Tail (mA)", 1e3), ("cgs", "Cgs (fF)", 1e15),
               ("cgd", "Cgd (fF)", 1e15), ("cn", "Cn (fF)", 1e15), ("cdb", "Cdb (fF)", 1e15),
               ("gds", "gds (mS)", 1e3), ("rg", "rg (ohm)", 1.0))
+LARGE_SIGNAL = (("isteer", "isteer (mA)", 1e3), ("vfloor", "vfloor (V)", 1.0),
+                ("vknee", "vknee (V)", 1.0), ("vdrain", "vdrain (V)", 1.0))
 STEPS = ("ideal", "expression", "resistors", "lines", "devices", "cgd", "residual", "extraction",
          "extracted")
 
@@ -66,6 +69,22 @@ def model_tables(run):
     return "\n".join(rows), "\n".join(compare)
 
 
+def compression_tables(run):
+    """Large-signal parameters, and the model's and transistors' 1 dB points."""
+    rows = ["| Corner | Stage | " + " | ".join(heading for _, heading, _ in LARGE_SIGNAL) + " |",
+            "|---|---|" + "---|" * len(LARGE_SIGNAL)]
+    points = ["| Corner | Model (dBm) | Transistors (dBm) | Error (dB) |", "|---|---|---|---|"]
+    for corner in COMPRESSION_CORNERS:
+        folder = Path(run) / "spec" / "model" / corner
+        for record in parameters(folder / "parameters.csv"):
+            rows.append(f"| {corner} | {record['stage']} | " + " | ".join(
+                f"{float(record[name]) * scale:.4g}" for name, _, scale in LARGE_SIGNAL) + " |")
+        values = figures(folder / "command.log")
+        points.append(f"| {corner} | {values['ip1db_model_dbm']:.2f} | {values['ip1db_transistor_dbm']:.2f}"
+                      f" | {values['ip1db_error_db']:.2f} |")
+    return "\n".join(rows), "\n".join(points)
+
+
 def budget_table(run):
     rows = ["| Corner | Frequency | " + " | ".join(STEPS) + " |", "|---|---|" + "---|" * len(STEPS)]
     for corner in CORNERS:
@@ -76,15 +95,22 @@ def budget_table(run):
     return "\n".join(rows)
 
 
-def main(run):
+def main(run, compression=False):
+    if compression:
+        print(*compression_tables(run), sep="\n\n")
+        return
     parameter_rows, compare_rows = model_tables(run)
     print(parameter_rows, compare_rows, budget_table(run), sep="\n\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: model_table.py RUN_FOLDER")
+    arguments = sys.argv[1:]
+    compression = arguments[:1] == ["--compression"]
+    if compression:
+        arguments = arguments[1:]
+    if len(arguments) != 1:
+        sys.exit("usage: model_table.py [--compression] RUN_FOLDER")
     try:
-        main(sys.argv[1])
+        main(arguments[0], compression)
     except (DataError, KeyError, ValueError) as error:
         sys.exit(f"model_table: {error}")

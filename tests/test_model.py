@@ -191,6 +191,13 @@ def test_drain_limit_fit_rejects_reversed_and_short_sweeps():
         fit_drain_limit(DRAIN, garbled, VDRAIN, 24.4e-3)
 
 
+def test_drain_limit_fit_rejects_a_limit_at_the_operating_point():
+    # a knee so near that the operating point itself loses 14% of the current
+    current = drain_sweep_current(DRAIN, 24.4e-3, 4.4e-3, 0.5, 0.3, VDRAIN)
+    with pytest.raises(DataError, match="keeps only"):
+        fit_drain_limit(DRAIN, current, VDRAIN, 24.4e-3)
+
+
 def test_model_card_needs_the_large_signal_fit():
     with pytest.raises(DataError, match="large_signal"):
         model_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, {1: KNOWN}, 1e-3, "t", "")

@@ -90,7 +90,9 @@ Each bench's time a corner in that run is in doc/bench_times.md. The
 specification's aim of 30 minutes is not reached yet.
 
 The release has not been run to a verdict on this revision. The core's
-drawing still carries more than the kit's DC current limits, and the model's
-compression is not yet held against the transistors. Both are listed in
-signoff/pending with the figures of their attempts, together with the rows not
-met and the parts not built yet, which `make check` prints.
+drawing still carries more than the kit's DC current limits, which is listed
+in signoff/pending with the figures of its attempts, together with the rows
+not met and the parts not built yet, which `make check` prints. The model's
+input 1 dB point is held against a tone sweep of the extracted amplifier at
+tt, ss_cold and ff_hot by the model bench (the datasheet, section 6.3); the CI run
+above predates that check.
