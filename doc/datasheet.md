@@ -308,10 +308,11 @@ given in the table below.
 | ff_hot | -3.90 | -3.50 | 0.40 |
 
 The model is pessimistic at all three corners. The lowest transistor point is
-at ss_cold, as is the model's. In the same model bench at ss_hot and ff_cold
-(`signoff sim signoff/taper_amp.toml model --corner ss_hot,ff_cold --samples
-0` on 0e91c64), where no transistor tone is run, the model's point is -1.55
-and -4.08 dBm. The large-signal parameters of the same run are
+at ff_hot, where the drain limit sets it, and the model's at ss_cold, so the
+model's worst corner is not the transistors'. In the same model bench at
+ss_hot and ff_cold (`signoff sim signoff/taper_amp.toml model --corner
+ss_hot,ff_cold --samples 0` on 0e91c64), where no transistor tone is run, the
+model's point is -1.55 and -4.08 dBm. The large-signal parameters of the run of the table above are
 given in the table below.
 
 | Corner | Stage | isteer (mA) | vfloor (V) | vknee (V) | vdrain (V) |
