@@ -237,3 +237,67 @@ each. The startup, function, cm_pulse and noise benches were not run at every
 corner, no extracted netlist was simulated, and the rppd current density in
 the reverse terminations (about 0.66 mA/um at ff_hot) was not checked against
 the kit.
+
+3. Review of the drawn core
+===========================
+
+The drawn and extracted amplifier of 2b63d54 was read by one reviewer who had
+no part in it, with one operating point at tt on the extracted core, tone
+runs on the extracted amplifier at tt, ss_cold and ff_hot, and a clean-clone
+run of `.ci/run`. Its findings continue the numbering of section 1 and are
+listed in the table below with the runs that cover them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - R16
+     - The core's bias metal carries two to thirty times the kit's average
+       DC limits at ff_hot (the vss rail at the pin 3,380%, the stage 1
+       swap neck 920%), and neither DRC nor LVS carries a current rule.
+     - fatal
+     - R16_STATE
+     - R16_COVER
+   * - R17
+     - The error budget reconciles by construction, and the printed
+       expression's own error against the ideal ladder, 1.00 to 1.29 dB at
+       6 GHz and up to 4.63 dB at 10 GHz, is held by nothing.
+     - serious
+     - The budget states each form's range of validity from the fitted
+       section cutoffs (the printed form within 0.5 dB below 0.26 to 0.30 of
+       the first gate section's cutoff) and carries a corrected form with
+       each stage's own cutoff in the peaking term beside the printed one,
+       whose errors stay a column.
+     - budget row budget_corrected (the corrected form against the ideal
+       ladder at 2 and 6 GHz, at most 0.5 dB) at every corner, worst
+       0.30 dB at ff_cold (`signoff sim signoff/taper_amp.toml budget` at
+       the five corners on 953d30d, schematic stages), and the pytest case
+       that reproduces the printed prefactor's error near the first cutoff.
+   * - R18
+     - The gm cell's input 1 dB point was -5.44, -7.42 and -2.31 dBm at tt,
+       ss_cold and ff_hot against the transistors' -2.79, -3.42 and
+       -3.53 dBm: 2.7 and 4.0 dB pessimistic and 1.2 dB optimistic, with
+       no transistor run at a large signal.
+     - serious
+     - The gm cell's tanh scale is fitted to each stage's DC transfer at the
+       corner, and a smooth drain limit tanh((Vd - vfloor) / vknee) is fitted
+       to a DC sweep of the block. The model bench steps a 6 GHz tone on the
+       extracted amplifier at tt, ss_cold and ff_hot.
+     - model row ip1db_error (at most 1 dB at tt, ss_cold and ff_hot):
+       0.58, 0.73 and 0.40 dB (`signoff sim signoff/taper_amp.toml model
+       --corner tt,ss_cold,ff_hot --samples 0` on 0e91c64, extracted core).
+
+The reviewer's readings of that run are taken up as follows.
+
+- The run took 86 minutes against the specification's aim of 30. READING_CI
+- The 6 GHz spread was met by 0.01 dB (drop 1.99 dB against 2), with the
+  reference current following the supply. It is still so and is the first
+  item of the next work (signoff/pending, review_reference_supply).
+- The comment on the neutralisation devices is corrected from a bias run at
+  the five corners: their gates sit 0.06 to 0.27 V above their tied drains
+  (`signoff sim signoff/taper_amp_bias.toml bias`, schematic).
