@@ -3,11 +3,18 @@
 # ==============================================================================
 #
 # Run as: klayout -zz -r layout/ta_core.py, with KLAYOUT_PATH set to the kit's
-# klayout folder. Writes build/gds/ta_core.gds. Lengths are in um.
+# klayout folder. Writes build/gds/ta_core.gds and the current table
+# doc/core_current.md, and fails when a wire or via array that carries bias
+# current is drawn short of its current at the kit's limits. Lengths are in
+# um, currents in mA.
 
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+from current_check import Segment, check, table   # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -76,13 +83,34 @@ SMALL_PMOS = [
 TRACKS = ["nb", "pb", "source", "enb", "en", "bias", "igcm", "kick"]
 
 # ------------------------------------------------------------------------------
+# Currents at ff_hot, the largest corner
+# ------------------------------------------------------------------------------
+
+# Operating point of the schematic amplifier at ff_hot (signoff sim
+# signoff/taper_amp_bias.toml bias --corner ff_hot --schematic --samples 0):
+# stage 1 tail 36.81 mA, reference 459 uA, replica feed 1.595 mA. The other
+# tails follow the 4:2:1 mirror, a pair unit carries a sixteenth of stage 1.
+TAIL1_MA     = 36.81
+REFERENCE_MA = 0.459
+REPLICA_MA   = 1.595
+TAIL_UNIT_MA = TAIL1_MA / 4              # one 100 um tail
+PAIR_UNIT_MA = TAIL1_MA / 16             # one 20 um pair unit
+INPUT_MA     = 5 * REFERENCE_MA          # mirror input, five tail feed units
+STAGE_MA     = {1: TAIL1_MA, 2: TAIL1_MA / 2, 3: TAIL1_MA / 4}
+VDD_MA       = INPUT_MA + REPLICA_MA + 2 * REFERENCE_MA
+
+# Metal1 stripes as the kit's PCells draw them, checked against the cells
+STRIPE_RF  = 0.28                        # rfnmos stripe height
+STRIPE_MOS = 0.16                        # nmos and pmos stripe width
+
+# ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
 UNIT_PITCH  = 3.90                     # rfnmos units share their guard rings
 ROW_Y       = {1: 48.0, 2: 24.0, 3: 0.0}
-TRUNK_X     = {1: (58.0, 64.0), 2: (34.0, 39.0), 3: (10.0, 14.0)}
-COLLECTOR_Y = {3: (-11.5, -9.5), 2: (-14.5, -12.0), 1: (-18.5, -15.0)}
+TRUNK_X     = {1: (55.5, 58.5), 2: (34.0, 36.0), 3: (10.0, 11.64)}
+COLLECTOR_Y = {3: (-12.32, -10.32), 2: (-15.96, -13.96), 1: (-19.6, -17.6)}
 DRAIN_EAST  = 103.0                    # drain pins, facing the drain line
 GATE_WEST   = -3.0                     # gate pins, facing the gate line
 SPINE_X     = (-2.4, -1.2)             # vss spine, Metal2
@@ -90,8 +118,8 @@ TAIL_Y      = -28.5                    # tail row, bottom of Activ
 TAIL_X      = 1.5
 TAIL_GAP    = 1.0
 SMALL_X     = 2.5                      # start-up and enable NMOS, west end of the band
-TRACK_H     = 0.8
-TRACK_PITCH = 1.3
+TRACK_H     = {"bias": 1.4, "igcm": 1.0}   # others 0.8; bias and igcm carry mA
+TRACK_GAP   = 0.5
 FEED_GAP    = 0.8
 MIM_GAP     = 1.5                      # band end to the decoupling MIM
 
@@ -111,7 +139,21 @@ METAL = {1: layout.layer(8, 0), 2: layout.layer(10, 0), 3: layout.layer(30, 0),
 VIA   = {1: layout.layer(19, 0), 2: layout.layer(29, 0), 3: layout.layer(49, 0),
          4: layout.layer(66, 0)}
 TOP_VIA, TOP_METAL = layout.layer(125, 0), layout.layer(126, 0)
-TEXT  = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
+TOP_VIA2, TOP_METAL2 = layout.layer(133, 0), layout.layer(134, 0)
+TEXT  = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+
+# TopMetal1 and TopMetal2 rules
+TM1_SPACE  = 1.64
+TM1_WIDTH  = 1.64
+TV1_BELOW  = 0.10                      # Metal5 around a TopVia1
+TV1_ABOVE  = 0.42                      # TopMetal1 around a TopVia1
+TV2_AROUND = 0.50                      # TopMetal1 and TopMetal2 around a TopVia2
+
+segments = []
+
+
+def record(name, net, layers, width=0.0, cuts=0, current=0.0):
+    segments.append(Segment(name, net, tuple(layers), round(width, 4), cuts, current))
 
 
 def um(value):
@@ -124,7 +166,8 @@ def rect(layer, x1, y1, x2, y2):
 
 
 def fill(layer, x1, y1, x2, y2, size=0.19, pitch=0.48):
-    # cuts centred in the box; 0.29 um apart, legal in any array
+    # cuts centred in the box; 0.29 um apart, legal in any array.
+    # Returns the number of cuts drawn.
     x1, x2 = min(x1, x2), max(x1, x2)
     y1, y2 = min(y1, y2), max(y1, y2)
     nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
@@ -135,6 +178,33 @@ def fill(layer, x1, y1, x2, y2, size=0.19, pitch=0.48):
         for j in range(ny):
             rect(layer, x0 + i * pitch, y0 + j * pitch,
                  x0 + i * pitch + size, y0 + j * pitch + size)
+    return nx * ny
+
+
+def fill_top(x1, y1, x2, y2):
+    # TopVia1 in the box where both enclosures already hold
+    if x2 - x1 < 0.42 - 1e-6 or y2 - y1 < 0.42 - 1e-6:
+        return 0
+    return fill(TOP_VIA, x1, y1, x2, y2, size=0.42, pitch=0.84)
+
+
+def fill_top2(x1, y1, x2, y2):
+    # TopVia2 in the box where both enclosures already hold
+    if x2 - x1 < 0.9 - 1e-6 or y2 - y1 < 0.9 - 1e-6:
+        return 0
+    return fill(TOP_VIA2, x1, y1, x2, y2, size=0.9, pitch=1.96)
+
+
+def land(x1, x2, y1, y2, net, name, current):
+    # a Metal3 and Metal4 bar onto the TopMetal1 line over y1..y2: Metal5
+    # pad, Via4 and TopVia1
+    rect(METAL[5], x1, y1, x2, y2)
+    via4 = fill(VIA[4], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
+    via5 = fill_top(x1 + TV1_BELOW, y1 + TV1_ABOVE, x2 - TV1_BELOW, y2 - TV1_ABOVE)
+    if current > 0:
+        record(f"{name}, Via4 to the landing", net, ["Via4"], cuts=via4, current=current)
+        record(f"{name}, TopVia1 landing", net, ["TopVia1"], cuts=via5, current=current)
+    return via5
 
 
 def stack(x, y, low, high, half=(0.2, 0.2)):
@@ -177,22 +247,46 @@ def check_count(order, token, name):
 # RF unit (rfnmos): stripes across, Metal3 bars strap source and drain
 # ------------------------------------------------------------------------------
 
-def rf_geometry(name):
+def rf_geometry(name, wide=False):
     pcell, w, l, ng, count = DEVICES[name]
     stripe = value(w) / ng                        # finger width
+    first, last = 1.19, 1.09 + stripe             # Metal1 stripe ends
+    if wide:
+        # Bars of current-carrying units split the stripe between them, so
+        # that a stripe carries a little over half its current to its bar.
+        middle = (first + last) / 2
+        source, drain = (first + 0.03, middle - 0.12), (middle + 0.12, last)
+    else:
+        source, drain = (1.29, 1.69), (0.69 + stripe, 1.09 + stripe)
     return {
         "ng":     ng,
         "width":  2.28 + stripe,
         "height": 2.80 + 0.52 * ng,
-        "source": (1.29, 1.69),                   # Metal3 bar, west end, 0.32 um from the gate strap
-        "drain":  (0.69 + stripe, 1.09 + stripe), # Metal3 bar, east end; stripes end at 1.09 + stripe
+        "stripe": (first, last),
+        "source": source,                         # Metal3 bar, west end, clear of the gate strap
+        "drain":  drain,                          # Metal3 bar, east end
     }
 
 
-def rf_unit(name, x, y, gate_to, source_to, drain_to):
+def pcell_stripes(pcell, w, horizontal):
+    # Metal1 stripe widths as the kit's PCell drew them
+    sizes = set()
+    for key, cell in cells.items():
+        if key[0] == pcell and dict(key[1])["w"] == w:
+            for shape in cell.shapes(METAL[1]).each():
+                box = shape.dbbox()
+                across, along = (box.height(), box.width()) if horizontal else (box.width(), box.height())
+                if along > 1.0 and across < 0.5:
+                    sizes.add(round(across, 3))
+    return sizes
+
+
+def rf_unit(name, x, y, gate_to, source_to, drain_to, current=0.0, net="", label=""):
     # gate_to, source_to, drain_to: (y bottom, y top) where each wire ends;
-    # gate_to None leaves the gate to the caller
-    geometry = rf_geometry(name)
+    # gate_to None leaves the gate to the caller. A unit with a current gets
+    # wide Metal3 and Metal4 bars, two cuts a stripe, and its segments.
+    wide = current > 0
+    geometry = rf_geometry(name, wide)
     place(name, x, y)
     ng, height = geometry["ng"], geometry["height"]
     stripes = [y + 1.40 + 0.52 * k for k in range(ng + 1)]
@@ -205,18 +299,37 @@ def rf_unit(name, x, y, gate_to, source_to, drain_to):
 
     # The unit is drawn without its Metal2 stripes: full Metal2 stripes on
     # both nets and wide bars side by side doubled the drain to source
-    # capacitance. A short Metal2 pad (0.4 um square, the least area M2.d
-    # allows) under its own bar takes each stripe up, source west and drain
-    # east.
+    # capacitance. A short Metal2 pad under its own bar takes each stripe
+    # up, source west and drain east.
+    first, last = geometry["stripe"]
     for bar, to, parity in (("source", source_to, 0), ("drain", drain_to, 1)):
         x1, x2 = geometry[bar]
         centre = x + (x1 + x2) / 2
         own = stripes[parity::2]
-        rect(METAL[3], x + x1, min(to[0], own[0] - 0.2), x + x2, max(to[1], own[-1] + 0.2))
+        low, high = min(to[0], own[0] - 0.2), max(to[1], own[-1] + 0.2)
+        rect(METAL[3], x + x1, low, x + x2, high)
+        if not wide:
+            for stripe in own:
+                rect(METAL[2], x + x1, stripe - 0.2, x + x2, stripe + 0.2)
+                for level in (1, 2):
+                    rect(VIA[level], centre - 0.095, stripe - 0.095, centre + 0.095, stripe + 0.095)
+            continue
+        rect(METAL[4], x + x1, low, x + x2, high)
+        via3 = fill(VIA[3], x + x1 + 0.06, low + 0.06, x + x2 - 0.06, high - 0.06)
+        cuts = []
         for stripe in own:
-            rect(METAL[2], x + x1, stripe - 0.2, x + x2, stripe + 0.2)
+            rect(METAL[2], x + x1, stripe - 0.14, x + x2, stripe + 0.14)
             for level in (1, 2):
-                rect(VIA[level], centre - 0.095, stripe - 0.095, centre + 0.095, stripe + 0.095)
+                cuts.append(fill(VIA[level], x + x1 + 0.05, stripe - 0.095, x + x2 - 0.05, stripe + 0.095))
+
+        # An inner stripe carries two fingers; the part collected beyond its
+        # bar's near edge runs along the stripe.
+        finger = current / ng
+        beyond = (x1 - first) / (last - first) if bar == "drain" else (last - x2) / (last - first)
+        record(f"{label} {bar} stripe", net[bar], ["Metal1"], width=STRIPE_RF, current=2 * finger * beyond)
+        record(f"{label} {bar} stripe, Via1 and Via2", net[bar], ["Via1"], cuts=min(cuts), current=2 * finger)
+        record(f"{label} {bar} bar", net[bar], ["Metal3", "Metal4"], width=x2 - x1, current=current)
+        record(f"{label} {bar} bar, Via3", net[bar], ["Via3"], cuts=via3, current=current)
     return geometry
 
 
@@ -286,6 +399,58 @@ def mos_multi(name, x, y, gate_side, source_to, fingers=None):
     return geometry, plate
 
 
+def mos_banded(name, x, y, current, fingers=None, drain_top=True, label="", net=("", "vss")):
+    # NMOS carrying mA: gate bar below the Activ. Every stripe gets Metal1
+    # and Metal2 at 0.26 um with Via1 along its length, and two bands of
+    # Metal3, Metal4 and Metal5 across the device take the drains (one half)
+    # and the sources (the other half) up through Via2 on their own
+    # stripes. A stripe then carries only what its far half collects.
+    # Returns the geometry and the drain and source bands (x1, y1, x2, y2).
+    geometry = mos_geometry(name, fingers)
+    finger, length = geometry["finger"], geometry["length"]
+    pcell, w, l, ng, count = DEVICES[name]
+    place((pcell, f"{finger * geometry['ng']:g}u", l, geometry["ng"], 1), x, y)
+    top_y = y + finger
+
+    # poly bar and Metal1 gate bar, below
+    bar = (y - 0.18, y - 0.56)
+    gates = geometry["gates"]
+    rect(POLY, x + gates[0] - length / 2 - 0.1, bar[0], x + gates[-1] + length / 2 + 0.1, bar[1])
+    for gate in gates:
+        rect(CONT, x + gate - 0.08, y - 0.45, x + gate + 0.08, y - 0.29)
+
+    middle = y + finger / 2
+    lower, upper = (y, middle - 0.13), (middle + 0.13, top_y)
+    drain_band, source_band = (upper, lower) if drain_top else (lower, upper)
+    stripes = geometry["stripes"]
+    x1, x2 = x + stripes[0] - 0.13, x + stripes[-1] + 0.13
+    via1, via2 = [], []
+    for k, stripe in enumerate(stripes):
+        centre = x + stripe
+        rect(METAL[1], centre - 0.13, y, centre + 0.13, top_y)
+        rect(METAL[2], centre - 0.13, y, centre + 0.13, top_y)
+        via1.append(fill(VIA[1], centre - 0.095, y + 0.05, centre + 0.095, top_y - 0.05))
+        band = source_band if k % 2 == 0 else drain_band
+        via2.append(fill(VIA[2], centre - 0.095, band[0] + 0.06, centre + 0.095, band[1] - 0.06))
+    bands = []
+    for band in (drain_band, source_band):
+        for level in (3, 4, 5):
+            rect(METAL[level], x1, band[0], x2, band[1])
+        cuts = [fill(VIA[level], x1 + 0.06, band[0] + 0.06, x2 - 0.06, band[1] - 0.06) for level in (3, 4)]
+        bands.append((x1, band[0], x2, band[1], min(cuts)))
+
+    # segments: an inner stripe carries two fingers, half of it along the stripe
+    per_stripe = 2 * current / geometry["ng"]
+    beyond = (finger / 2 + 0.13) / finger
+    sizes = pcell_stripes(pcell, f"{finger * geometry['ng']:g}u", False)
+    assert STRIPE_MOS in sizes, f"{name}: PCell stripes {sizes}, STRIPE_MOS {STRIPE_MOS}"
+    for part, net_name in (("drain", net[0]), ("source", net[1])):
+        record(f"{label} {part} stripe", net_name, ["Metal1", "Metal2"], width=0.26, current=per_stripe * beyond)
+        record(f"{label} {part} stripe, Via1", net_name, ["Via1"], cuts=min(via1), current=per_stripe)
+        record(f"{label} {part} stripe, Via2", net_name, ["Via2"], cuts=min(via2), current=per_stripe)
+    return geometry, bands
+
+
 def mos_small(name, x, y, side, rail, drain_level):
     # one finger; side +1: gate and drain leave upwards, -1 downwards, and
     # the source stripe runs the other way to the rail edge. Returns the
@@ -326,31 +491,86 @@ for name, tokens in (("pair", "AB"), ("neutral", "PN")):
     drawn = sum(order.split().count(token) for order in PAIR_ORDER.values() for token in tokens)
     assert drawn == DEVICES[name][4], f"{name}: table count {DEVICES[name][4]}, PAIR_ORDER draws {drawn}"
 
+def via2_pad(cuts):
+    # length of TopMetal1 under a row of TopVia2 cuts, with both enclosures
+    return 2 * TV2_AROUND + cuts * 0.9 + (cuts - 1) * 1.06
+
+
 def crossings(units):
-    # The p and n drain buses share two Metal4 tracks and swap them between
-    # the two middle units, and once more east of a short row, so that each
-    # side runs half its length on the outer track. With p inner all along,
-    # the n side had half as much again capacitance to vss.
-    middle = (len(units) // 2 - 1) * UNIT_PITCH + 4.84   # between two drain bars
+    # The p and n drain tracks swap between the two middle units, and once
+    # more east of a short row, so that each side runs half its length on
+    # the outer track. With p inner all along, the n side had half as much
+    # again capacitance to vss. The side of the two middle units jogs on
+    # TopMetal1 and the other bridges over it on TopMetal2.
+    middle = (len(units) // 2 - 1) * UNIT_PITCH + 4.625   # between two drain bars
     second = middle + (DRAIN_EAST - 1.0) / 2
-    return [middle - 0.5] + ([second - 0.5] if second + 2.0 < DRAIN_EAST else [])
+    swaps = [middle - TM1_WIDTH / 2]
+    if second + TM1_WIDTH + TM1_SPACE + via2_pad(2) + 1.0 < DRAIN_EAST:
+        swaps.append(second - TM1_WIDTH / 2)
+    return swaps
 
 
-def drain_track(side, x, swaps, inner, outer):
-    swapped = sum(1 for at in swaps if at < x) % 2
-    return inner if (side == "p") != bool(swapped) else outer
+def drain_tracks(inner, outer, swaps, first_inner):
+    # TopMetal1 pieces (x1, x2, track) of each side, and the bridges
+    tracks = {"inner": inner, "outer": outer}
+    where = {first_inner: "inner", ("n" if first_inner == "p" else "p"): "outer"}
+    start = {"p": 1.0, "n": 1.0}
+    pieces, bridges = {"p": [], "n": []}, []
+    for at in swaps:
+        jogger = "p" if where["p"] == "inner" else "n"
+        other = "n" if jogger == "p" else "p"
+        pieces[jogger].append((start[jogger], at + TM1_WIDTH, "inner"))
+        rect(TOP_METAL, at, inner[0], at + TM1_WIDTH, outer[1])
+        west, east = at - TM1_SPACE, at + TM1_WIDTH + TM1_SPACE
+        pieces[other].append((start[other], west, "outer"))
+        bridges.append((jogger, other, at, west, east))
+        start[jogger], start[other] = at, east
+        where[jogger], where[other] = "outer", "inner"
+    for side in ("p", "n"):
+        pieces[side].append((start[side], DRAIN_EAST, where[side]))
+        for x1, x2, track in pieces[side]:
+            rect(TOP_METAL, x1, tracks[track][0], x2, tracks[track][1])
+    return pieces, bridges
+
+
+def track_at(pieces, side, centre, tracks, what):
+    # the TopMetal1 piece of this side over a landing at centre
+    for x1, x2, track in pieces[side]:
+        if x1 <= centre - 0.63 and centre + 0.63 <= x2:
+            return tracks[track]
+    raise AssertionError(f"{what}: no {side} drain track over x = {centre:.2f}")
+
+
+def trunk_pad(x1, x2, line, net, name, current):
+    # TopMetal2 along a TopMetal1 line with enough TopVia2 cuts
+    cuts = max(2, -(-current // 8.5))
+    length = via2_pad(int(cuts))
+    centre = (x1 + x2) / 2
+    rect(TOP_METAL2, centre - length / 2, line[0], centre + length / 2, line[1])
+    drawn = fill_top2(centre - length / 2 + TV2_AROUND, line[0] + TV2_AROUND,
+                      centre + length / 2 - TV2_AROUND, line[1] - TV2_AROUND)
+    record(f"{name}, TopVia2", net, ["TopVia2"], cuts=drawn, current=current)
+    return centre - length / 2, centre + length / 2
 
 
 for stage, order in PAIR_ORDER.items():
     y = ROW_Y[stage]
     units = order.split()
-    # gate buses 1.2 um below the guard rings, source bus 1.2 um below them
+    net = {"p": f"d{stage}p", "n": f"d{stage}n"}
+    # gate buses 1.2 um below the guard rings, source bus below them
     gp, gn = (y - 2.2, y - 1.2), (y - 3.5, y - 2.5)          # Metal1
-    inner, outer = (y + 8.6, y + 11.1), (y + 12.1, y + 14.6) # Metal4
-    source = (y - 8.0, y - 4.7)                              # Metal3
+    inner, outer = (y + 8.5, y + 10.6), (y + 12.24, y + 14.34)  # TopMetal1
+    tracks = {"inner": inner, "outer": outer}
+    source = (y - 6.8, y - 4.7)                              # TopMetal1
     end = (len(units) - 1) * UNIT_PITCH + rf_geometry("pair")["width"]
     swaps = crossings(units)
+    middle_unit = units[len(units) // 2 - 1]
+    assert units[len(units) // 2] == middle_unit and middle_unit in "AB", f"stage {stage}: middle units differ"
+    pieces, bridges = drain_tracks(inner, outer, swaps, "p" if middle_unit == "A" else "n")
 
+    trunk = (TRUNK_X[stage][0] + TRUNK_X[stage][1]) / 2
+    west_units = {"p": [], "n": []}                          # drain bar centres
+    source_west = source_east = 0.0
     for i, kind in enumerate(units):
         x = i * UNIT_PITCH
         if kind == "D":
@@ -358,57 +578,81 @@ for stage, order in PAIR_ORDER.items():
             continue
         gate = gp if kind in ("A", "P") else gn
         side = "p" if kind in ("A", "N") else "n"
-        drain = drain_track(side, x + UNIT_PITCH / 2, swaps, inner, outer)
         if kind in ("A", "B"):
-            geometry = rf_unit("pair", x, y, gate, source, drain)
-            bars = ["drain"]
+            wide = rf_geometry("pair", True)
+            centre = x + sum(wide["drain"]) / 2
+            drain = track_at(pieces, side, centre, tracks, f"stage {stage} unit {i}")
+            geometry = rf_unit("pair", x, y, gate, source, drain, PAIR_UNIT_MA,
+                               {"drain": net[side], "source": f"s{stage}"}, f"Stage {stage} pair unit")
+            x1, x2 = geometry["drain"]
+            land(x + x1, x + x2, drain[0], drain[1], net[side], f"Stage {stage} pair unit drain", PAIR_UNIT_MA)
+            x1, x2 = geometry["source"]
+            land(x + x1, x + x2, source[0], source[1], f"s{stage}", f"Stage {stage} pair unit source", PAIR_UNIT_MA)
+            west_units[side].append(centre)
+            if x + x2 < trunk:
+                source_west += PAIR_UNIT_MA
+            else:
+                source_east += PAIR_UNIT_MA
         else:
-            # neutralisation: source and drain both on the opposite drain
+            # neutralisation: source and drain both on the opposite drain,
+            # no current; a small stack lands each bar
+            centre = x + sum(rf_geometry("neutral")["drain"]) / 2
+            drain = track_at(pieces, side, centre, tracks, f"stage {stage} unit {i}")
             geometry = rf_unit("neutral", x, y, gate, drain, drain)
-            bars = ["source", "drain"]
+            for bar in ("source", "drain"):
+                x1, x2 = geometry[bar]
+                middle = x + (x1 + x2) / 2
+                fill(VIA[3], x + x1 + 0.06, drain[0] + 0.06, x + x2 - 0.06, drain[1] - 0.06)
+                rect(METAL[4], middle - 0.31, drain[0], middle + 0.31, drain[1])
+                land(middle - 0.31, middle + 0.31, drain[0], drain[1], net[side], "", 0.0)
         fill(VIA[1], x + 0.745, gate[0] + 0.06, x + 0.935, gate[1] - 0.06)
-        for bar in bars:
-            x1, x2 = geometry[bar]
-            fill(VIA[3], x + x1 + 0.06, drain[0] + 0.06, x + x2 - 0.06, drain[1] - 0.11)
 
     # buses
     for bus in (gp, gn):
         rect(METAL[1], GATE_WEST, bus[0], end - 3.0, bus[1])
-    # drain tracks; at a swap the inner side bridges out on Metal5 and the
-    # outer side steps in on Metal4
-    starts = {"inner": 1.0, "outer": 1.0}
-    for at in swaps:
-        rect(METAL[4], starts["inner"], inner[0], at, inner[1])
-        rect(METAL[4], starts["outer"], outer[0], at + 0.85, outer[1])
-        rect(METAL[4], at + 0.25, inner[0], at + 0.85, outer[1])
-        rect(METAL[5], at - 0.6, inner[0], at - 0.1, outer[1])
-        rect(METAL[5], at - 0.6, outer[0], at + 1.6, outer[1])
-        fill(VIA[4], at - 0.54, inner[0] + 0.06, at - 0.16, inner[1] - 0.06)
-        fill(VIA[4], at + 1.16, outer[0] + 0.06, at + 1.54, outer[1] - 0.06)
-        starts = {"inner": at + 0.25, "outer": at + 1.1}
-    for track in ("inner", "outer"):
-        bus = inner if track == "inner" else outer
-        rect(METAL[4], starts[track], bus[0], DRAIN_EAST, bus[1])
-    rect(METAL[3], 1.0, source[0], end - 1.0, source[1])
+    rect(TOP_METAL, 1.0, source[0], end - 1.0, source[1])
+    record(f"Stage {stage} source bus", f"s{stage}", ["TopMetal1"], width=source[1] - source[0],
+           current=max(source_west, source_east))
+
+    # drain tracks, their jogs and bridges
+    side_ma = len(west_units["p"]) * PAIR_UNIT_MA
+    record(f"Stage {stage} drain track", net["p"], ["TopMetal1"], width=inner[1] - inner[0], current=side_ma)
+    record(f"Stage {stage} drain track", net["n"], ["TopMetal1"], width=outer[1] - outer[0], current=side_ma)
+    pad = via2_pad(2)
+    for jogger, other, at, west, east in bridges:
+        jog_ma = sum(PAIR_UNIT_MA for centre in west_units[jogger] if centre < at)
+        bridge_ma = sum(PAIR_UNIT_MA for centre in west_units[other] if centre < at)
+        record(f"Stage {stage} swap jog", net[jogger], ["TopMetal1"], width=TM1_WIDTH, current=jog_ma)
+        rect(TOP_METAL2, west - pad, inner[0], east + pad, outer[1])
+        record(f"Stage {stage} swap bridge", net[other], ["TopMetal2"], width=outer[1] - inner[0], current=bridge_ma)
+        for x1, track in ((west - pad, outer), (east, inner)):
+            cuts = fill_top2(x1 + TV2_AROUND, track[0] + TV2_AROUND, x1 + pad - TV2_AROUND, track[1] - TV2_AROUND)
+            record(f"Stage {stage} swap bridge, TopVia2", net[other], ["TopVia2"], cuts=cuts, current=bridge_ma)
 
     # guard rings to the vss spine
     rect(METAL[1], SPINE_X[0], y + 1.0, 0.35, y + 7.0)
     fill(VIA[1], SPINE_X[0] + 0.06, y + 1.06, SPINE_X[1] - 0.06, y + 6.94)
 
-    # source bus down to its collector on Metal5
+    # source bus down to its collector: stage 3 on TopMetal1, stages 1 and 2
+    # on TopMetal2 over the drain tracks of the rows below
     x1, x2 = TRUNK_X[stage]
-    rect(METAL[4], x1, source[0], x2, source[1])
-    fill(VIA[3], x1 + 0.06, source[0] + 0.06, x2 - 0.06, source[1] - 0.06)
-    fill(VIA[4], x1 + 0.06, source[0] + 0.06, x2 - 0.06, source[1] - 0.06)
-    rect(METAL[5], x1, COLLECTOR_Y[stage][0], x2, source[1])
-    fill(VIA[4], x1 + 0.06, COLLECTOR_Y[stage][0] + 0.06, x2 - 0.06, COLLECTOR_Y[stage][1] - 0.06)
+    collector = COLLECTOR_Y[stage]
+    current = STAGE_MA[stage]
+    if stage == 3:
+        rect(TOP_METAL, x1, collector[0], x2, source[1])
+        record(f"Stage {stage} trunk", f"s{stage}", ["TopMetal1"], width=x2 - x1, current=current)
+    else:
+        rect(TOP_METAL2, x1, collector[0], x2, source[1])
+        record(f"Stage {stage} trunk", f"s{stage}", ["TopMetal2"], width=x2 - x1, current=current)
+        trunk_pad(x1, x2, source, f"s{stage}", f"Stage {stage} trunk at the source bus", current)
+        trunk_pad(x1, x2, collector, f"s{stage}", f"Stage {stage} trunk at the collector", current)
 
     # pins
     for side, bus in (("p", gp), ("n", gn)):
         label(f"g{stage}{side}", 1, GATE_WEST + 0.2, (bus[0] + bus[1]) / 2)
     for side in ("p", "n"):
-        bus = drain_track(side, DRAIN_EAST, swaps, inner, outer)
-        label(f"d{stage}{side}", 4, DRAIN_EAST - 0.3, (bus[0] + bus[1]) / 2)
+        bus = track_at(pieces, side, DRAIN_EAST - 0.7, tracks, f"d{stage}{side} pin")
+        label(f"d{stage}{side}", 6, DRAIN_EAST - 0.3, (bus[0] + bus[1]) / 2)
 
 # ------------------------------------------------------------------------------
 # Tails, common centroid about the mirror input
@@ -423,44 +667,96 @@ for stage in (1, 2, 3):
     assert drawn == DEVICES[f"tail{stage}"][4], f"tail{stage}: table count differs from TAIL_ORDER"
 assert TAIL_ORDER.split().count("in") == DEVICES["input"][4]
 
+def top_pad(current):
+    # width of a Metal5 pad that holds one row of TopVia1 cuts for current
+    cuts = -(-current // (1.4 * 0.85))
+    return 2 * TV1_BELOW + 0.42 + (cuts - 1) * 0.84
+
+
 x = TAIL_X
 risers = []                              # (x1, x2) of each riser
-collector_span = {stage: list(TRUNK_X[stage]) for stage in COLLECTOR_Y}
+riser_ma = {stage: [] for stage in COLLECTOR_Y}                   # (centre, mA)
+collector_span = {}
+for stage in COLLECTOR_Y:
+    x1, x2 = TRUNK_X[stage]
+    reach = via2_pad(int(max(2, -(-STAGE_MA[stage] // 8.5)))) / 2 if stage != 3 else (x2 - x1) / 2
+    collector_span[stage] = [(x1 + x2) / 2 - reach, (x1 + x2) / 2 + reach]
 tail_finger = max(mos_geometry(name)["finger"] for name in ("tail1", "tail2", "tail3", "input"))
-rail = (TAIL_Y + tail_finger + 0.3, TAIL_Y + tail_finger + 2.3)   # vss, Metal1 and Metal2
-input_plate = None
+rail = (TAIL_Y + tail_finger + 0.3, TAIL_Y + tail_finger + 2.3)   # substrate tie, Metal1 and Metal2
+vss_bus = (TAIL_Y - 3.2, TAIL_Y + 2.3)                            # TopMetal1
+input_band = None
 for token in TAIL_ORDER.split():
     if token == "in":
-        geometry, plate = mos_multi("input", x, TAIL_Y, -1, rail[0] + 0.1)
-        input_plate = plate
+        geometry, bands = mos_banded("input", x, TAIL_Y, INPUT_MA, drain_top=False,
+                                     label="Mirror input", net=("input", "vss"))
+        (dx1, dy1, dx2, dy2, dcuts), (sx1, sy1, sx2, sy2, scuts) = bands
+        input_band = (dx1, dy1, dx2, dy2)
         input_x = x
+        # the sources, on top, reach the vss line through a patch of it
+        rect(TOP_METAL, sx1 - 0.32, vss_bus[1] - 0.1, sx2 + 0.32, sy2 + 0.32)
+        cuts = fill_top(sx1 + TV1_BELOW, sy1 + TV1_BELOW, sx2 - TV1_BELOW, sy2 - TV1_BELOW)
+        record("Mirror input source band, TopVia1", "vss", ["TopVia1"], cuts=cuts, current=INPUT_MA)
+        record("Mirror input bands, Via3 and Via4", "input", ["Via3"], cuts=min(dcuts, scuts), current=INPUT_MA)
     else:
         stage = int(token[0])
         name = f"tail{stage}"
         half = token.endswith("h")
         if half:
             assert DEVICES[name][3] % 2 == 0, f"{name}: an odd tail is split in halves, ng must be even"
-        geometry, plate = mos_multi(name, x, TAIL_Y, -1, rail[0] + 0.1,
-                                    DEVICES[name][3] // 2 if half else None)
-        # riser to the collector
-        width = 3.0 if half else 4.0
-        middle = (plate[0] + plate[2]) / 2
+        current = TAIL_UNIT_MA / 2 if half else TAIL_UNIT_MA
+        what = f"Stage {stage} tail" + (" half" if half else "")
+        geometry, bands = mos_banded(name, x, TAIL_Y, current, DEVICES[name][3] // 2 if half else None,
+                                     label=what, net=(f"s{stage}", "vss"))
+        (dx1, dy1, dx2, dy2, dcuts), (sx1, sy1, sx2, sy2, scuts) = bands
+
+        # sources down to the vss line
+        cuts = fill_top(sx1 + TV1_BELOW, sy1 + TV1_BELOW, sx2 - TV1_BELOW, min(sy2 - TV1_BELOW, vss_bus[1] - TV1_ABOVE))
+        record(f"{what} source band, TopVia1", "vss", ["TopVia1"], cuts=cuts, current=current)
+        record(f"{what} bands, Via3 and Via4", f"s{stage}", ["Via3"], cuts=min(dcuts, scuts), current=current)
+
+        # drains: riser of Metal3 to Metal5 up to the collector, a wider
+        # Metal5 pad under it for the TopVia1 cuts
+        width = 1.0 if half else 2.0
+        middle = (dx1 + dx2) / 2
         collector = COLLECTOR_Y[stage]
-        rect(METAL[3], middle - width / 2, plate[1] + 0.2, middle + width / 2, collector[1] - 0.05)
+        for level in (3, 4, 5):
+            rect(METAL[level], middle - width / 2, dy1, middle + width / 2, collector[1])
+        via = [fill(VIA[level], middle - width / 2 + 0.06, dy2 + 0.06, middle + width / 2 - 0.06, collector[1] - 0.06)
+               for level in (3, 4)]
+        pad = top_pad(current)
+        rect(METAL[5], middle - pad / 2, collector[0], middle + pad / 2, collector[1])
+        top_cuts = fill_top(middle - pad / 2 + TV1_BELOW, collector[0] + TV1_ABOVE,
+                            middle + pad / 2 - TV1_BELOW, collector[1] - TV1_ABOVE)
+        record(f"{what} drain band", f"s{stage}", ["Metal3", "Metal4", "Metal5"], width=dy2 - dy1,
+               current=current * ((dx2 - dx1) - width) / 2 / (dx2 - dx1))
+        record(f"{what} riser", f"s{stage}", ["Metal3", "Metal4", "Metal5"], width=width, current=current)
+        record(f"{what} riser, Via3 and Via4", f"s{stage}", ["Via3"], cuts=min(via), current=current)
+        record(f"{what} riser, TopVia1", f"s{stage}", ["TopVia1"], cuts=top_cuts, current=current)
         risers.append((middle - width / 2, middle + width / 2))
+        riser_ma[stage].append((middle, current))
         span = collector_span[stage]
-        span[0], span[1] = min(span[0], middle - width / 2), max(span[1], middle + width / 2)
-        fill(VIA[2], middle - width / 2 + 0.06, plate[1] + 0.26, middle + width / 2 - 0.06, plate[3] - 0.06)
-        fill(VIA[3], middle - width / 2 + 0.06, collector[0] + 0.06, middle + width / 2 - 0.06, collector[1] - 0.11)
+        span[0] = min(span[0], middle - pad / 2 - TV1_ABOVE + TV1_BELOW)
+        span[1] = max(span[1], middle + pad / 2 + TV1_ABOVE - TV1_BELOW)
     x += geometry["width"] + TAIL_GAP
 tail_end = x - TAIL_GAP
 
-# gate bar (bias), vss rail with its substrate tie, collectors
+# gate bar (bias), substrate tie rail, collectors
 rect(METAL[1], 0.1, TAIL_Y - 0.50, tail_end, TAIL_Y - 0.24)
 rect(METAL[1], 0.5, rail[0], tail_end, rail[1])
 place(("ptap1", "1u", f"{tail_end - 0.7:.2f}u", 1, 1), tail_end, rail[0] + 0.5, 1)
 for stage, collector in COLLECTOR_Y.items():
-    rect(METAL[4], collector_span[stage][0], collector[0], collector_span[stage][1], collector[1])
+    rect(TOP_METAL, collector_span[stage][0], collector[0], collector_span[stage][1], collector[1])
+    centre = sum(TRUNK_X[stage]) / 2
+    west = sum(current for middle, current in riser_ma[stage] if middle < centre)
+    east = sum(current for middle, current in riser_ma[stage] if middle >= centre)
+    record(f"Stage {stage} collector", f"s{stage}", ["TopMetal1"], width=collector[1] - collector[0],
+           current=max(west, east))
+
+# vss line on TopMetal1 under the tails, the vss pin at its west end
+rect(TOP_METAL, SPINE_X[0] - 0.5, vss_bus[0], tail_end + 0.3, vss_bus[1])
+VSS_MA = 7 * TAIL_UNIT_MA + INPUT_MA + 2 * REFERENCE_MA
+record("vss line", "vss", ["TopMetal1"], width=vss_bus[1] - vss_bus[0], current=VSS_MA)
+label("vss", 6, SPINE_X[0], (vss_bus[0] + vss_bus[1]) / 2)
 
 # The Metal2 rail stops short of each riser, so that a riser crosses the
 # Metal1 rail only, one level further from it.
@@ -468,7 +764,6 @@ gaps = [SPINE_X[0]] + [edge for x1, x2 in sorted(risers) for edge in (x1 - 0.4, 
 for x1, x2 in zip(gaps[0::2], gaps[1::2]):
     rect(METAL[2], x1, rail[0] + 0.1, x2, rail[1] - 0.1)
     fill(VIA[1], max(x1, 0.5) + 0.06, rail[0] + 0.16, x2 - 0.06, rail[1] - 0.16)
-label("vss", 1, 1.0, (rail[0] + rail[1]) / 2)
 
 # bias: gate bar down to its channel track on Metal5
 bias_stub = (0.5, TAIL_Y - 0.5)
@@ -483,31 +778,54 @@ band = TAIL_Y - 1.2                      # top of the band's vss rail
 band_rail = (band - 2.0, band)
 unit_top = band - 1.7                    # rfnmos rings overlap the rail
 small_top = band - 2.4
-stubs_m5 = [(bias_stub[0], bias_stub[1], "bias", 0.4)]   # (x, y, net, width)
+stubs_m5 = [(bias_stub[0], bias_stub[1], "bias", 0.4, 0.0, "")]   # (x, y, net, width, mA, name)
 
 
-def rf_band_unit(name, x, gate, source, drain):
-    # source None: to the vss rail above; nets leave downwards on Metal5
-    geometry = rf_geometry(name)
+def stack2(x, y, low, high):
+    # two cuts a level from metal low to metal high, pads between
+    for level in range(low, high):
+        for dx in (-0.24, 0.24):
+            rect(VIA[level], x + dx - 0.095, y - 0.095, x + dx + 0.095, y + 0.095)
+    for level in range(low, high + 1):
+        rect(METAL[level], x - 0.4, y - 0.2, x + 0.4, y + 0.2)
+    return 2
+
+
+def rf_band_unit(name, x, gate, source, drain, current=0.0, label=""):
+    # source None: to the vss rail above; nets leave downwards on Metal5.
+    # A unit with a current has wide bars and its drain on a Metal5 stub
+    # laid over the whole drain bar.
+    geometry = rf_geometry(name, current > 0)
     y = unit_top - geometry["height"]
     exit_y = y - 1.0
     up = (band_rail[0] + 0.3, band - 0.2)
     low = (exit_y - 0.3, exit_y + 0.3)
-    rf_unit(name, x, y, low, up if source in (None, "up") else low, low)
+    nets = {"source": {None: "vss", "up": "input"}.get(source, source), "drain": drain}
+    rf_unit(name, x, y, low, up if source in (None, "up") else low, low, current, nets, label)
     rect(VIA[2], x + 0.745, exit_y - 0.095, x + 0.935, exit_y + 0.095)
     rect(METAL[3], x + 0.71, exit_y - 0.3, x + 0.97, exit_y + 0.3)
     stack(x + 0.84, exit_y, 3, 5, half=(0.13, 0.3))
-    stubs_m5.append((x + 0.84, exit_y, gate, 0.26))
+    stubs_m5.append((x + 0.84, exit_y, gate, 0.26, 0.0, ""))
     for bar, net in (("source", source), ("drain", drain)):
         x1, x2 = geometry[bar]
+        middle = x + (x1 + x2) / 2
         if net is None:
-            fill(VIA[2], x + x1 + 0.06, up[0] + 0.06, x + x2 - 0.06, up[1] - 0.06)
+            via2 = fill(VIA[2], x + x1 + 0.06, up[0] + 0.06, x + x2 - 0.06, up[1] - 0.06)
             rect(METAL[2], x + x1, up[0], x + x2, up[1])
-            fill(VIA[1], x + x1 + 0.06, up[0] + 0.06, x + x2 - 0.06, up[1] - 0.06)
+            via1 = fill(VIA[1], x + x1 + 0.06, up[0] + 0.06, x + x2 - 0.06, up[1] - 0.06)
+            if current > 0:
+                record(f"{label} source to the vss rail, Via1 and Via2", "vss", ["Via1"],
+                       cuts=min(via1, via2), current=current)
+        elif net != "up" and current > 0 and bar == "drain":
+            top_y = y + 1.40 + 0.52 * geometry["ng"] + 0.2
+            rect(METAL[5], x + x1, low[0], x + x2, top_y)
+            via4 = fill(VIA[4], x + x1 + 0.06, low[0] + 0.06, x + x2 - 0.06, top_y - 0.06)
+            record(f"{label} drain bar to its stub, Via4", net, ["Via4"], cuts=via4, current=current)
+            width = 1.4 if current > 1.0 else 0.8
+            stubs_m5.append((middle, exit_y, net, width, current, f"{label} drain stub"))
         elif net != "up":
-            middle = x + (x1 + x2) / 2
             stack(middle, exit_y, 3, 5, half=(0.2, 0.3))
-            stubs_m5.append((middle, exit_y, net, 0.36))
+            stubs_m5.append((middle, exit_y, net, 0.36, 0.0, ""))
     return geometry
 
 
@@ -516,17 +834,19 @@ x = SMALL_X
 for name, drain, gate in SMALL_NMOS:
     finger = mos_geometry(name)["finger"]
     drain_at, gate_at, width = mos_small(name, x, small_top - finger, -1, band_rail[0] + 0.1, 5)
-    stubs_m5.append((drain_at[0], drain_at[1], drain, 0.3))
-    stubs_m5.append((gate_at[0], gate_at[1], gate, 0.3))
+    stubs_m5.append((drain_at[0], drain_at[1], drain, 0.3, 0.0, ""))
+    stubs_m5.append((gate_at[0], gate_at[1], gate, 0.3, 0.0, ""))
     x += max(2.0, width + 0.8)
 
-# copy under the mirror input: source up into the input's drain plate
+# copy under the mirror input: source up into the input's drain band
 copy_x = input_x + 0.3
 assert x < copy_x, "start-up and enable NMOS run into the copy"
-copy = rf_band_unit("copy", copy_x, "igcm", "up", "bias")
+copy = rf_band_unit("copy", copy_x, "igcm", "up", "bias", INPUT_MA, "Mirror copy")
 x1, x2 = copy["source"]
-rect(METAL[3], copy_x + x1, unit_top - 2.0, copy_x + x2, input_plate[3] - 0.1)
-fill(VIA[2], copy_x + x1 + 0.06, input_plate[1] + 0.06, copy_x + x2 - 0.06, input_plate[3] - 0.16)
+for level in (3, 4):
+    rect(METAL[level], copy_x + x1, unit_top - 2.0, copy_x + x2, input_band[3])
+cuts = fill(VIA[3], copy_x + x1 + 0.06, unit_top - 2.0, copy_x + x2 - 0.06, input_band[3] - 0.06)
+record("Mirror copy source to the input", "input", ["Metal3", "Metal4"], width=x2 - x1, current=INPUT_MA)
 
 # reference units east of the copy, common centroid, dummies at the ends
 check_count(REFERENCE_ORDER, "1", "reference1")
@@ -536,19 +856,21 @@ for token in REFERENCE_ORDER.split():
     if token == "D":
         rf_dummy("reference1", x, unit_top - rf_geometry("reference1")["height"])
     elif token == "1":
-        rf_band_unit("reference1", x, "nb", None, "nb")
+        rf_band_unit("reference1", x, "nb", None, "nb", REFERENCE_MA, "Reference diode")
     else:
         rf_band_unit("reference2", x, "nb", "source", "pb")
     x += UNIT_PITCH
 x += rf_geometry("reference1")["width"] - UNIT_PITCH + 1.0
+assert STRIPE_RF in pcell_stripes("rfnmos", "20u", True), "rfnmos stripes differ from STRIPE_RF"
 
 # rppd east of the reference: top head to the vss rail, bottom to the source track
 length = value(DEVICES["resistor"][2])
 resistor_x, resistor_y = x + 0.3, small_top - length - 0.61
 place("resistor", resistor_x, resistor_y)
 rect(METAL[1], resistor_x + 0.02, resistor_y + length + 0.13, resistor_x + 0.98, band_rail[0] + 0.1)
-stack(resistor_x + 0.5, resistor_y - 0.28, 1, 5)
-stubs_m5.append((resistor_x + 0.5, resistor_y - 0.28, "source", 0.3))
+cuts = stack2(resistor_x + 0.5, resistor_y - 0.28, 1, 5)
+record("Resistor head stack, Via1 to Via4", "source", ["Via1"], cuts=cuts, current=REFERENCE_MA)
+stubs_m5.append((resistor_x + 0.5, resistor_y - 0.28, "source", 0.8, REFERENCE_MA, "Resistor stub"))
 
 # band rail with its substrate tie, to the spine
 band_end = max(resistor_x + 1.5, tail_end)
@@ -556,6 +878,18 @@ rect(METAL[1], SPINE_X[0], band_rail[0], band_end, band_rail[1])
 place(("ptap1", "1u", f"{band_end - 1.0:.2f}u", 1, 1), band_end, band - 1.2, 1)
 rect(METAL[2], SPINE_X[0], band_rail[0], SPINE_X[1], ROW_Y[1] + 7.0)
 fill(VIA[1], SPINE_X[0] + 0.06, band_rail[0] + 0.06, SPINE_X[1] - 0.06, band_rail[1] - 0.06)
+record("Band vss rail", "vss", ["Metal1"], width=band_rail[1] - band_rail[0], current=2 * REFERENCE_MA)
+
+# band rail up to the vss line at its west end
+corner = (SPINE_X[0], band_rail[0], SPINE_X[0] + 2.0, band_rail[1])
+for level in (2, 3, 4, 5):
+    rect(METAL[level], *corner)
+cuts = min(fill(VIA[level], corner[0] + 0.06, corner[1] + 0.06, corner[2] - 0.06, corner[3] - 0.06)
+           for level in (1, 2, 3, 4))
+top_cuts = fill_top(corner[0] + TV1_BELOW, max(corner[1], vss_bus[0]) + TV1_ABOVE, corner[2] - TV1_BELOW,
+                    min(corner[3], vss_bus[1]) - TV1_ABOVE)
+record("Band rail to the vss line, Via1 to Via4", "vss", ["Via1"], cuts=cuts, current=2 * REFERENCE_MA)
+record("Band rail to the vss line, TopVia1", "vss", ["TopVia1"], cuts=top_cuts, current=2 * REFERENCE_MA)
 
 # ------------------------------------------------------------------------------
 # Channel, Metal4 tracks
@@ -563,14 +897,20 @@ fill(VIA[1], SPINE_X[0] + 0.06, band_rail[0] + 0.06, SPINE_X[1] - 0.06, band_rai
 
 channel_top = min(s[1] for s in stubs_m5) - 1.0
 track_y = {}
-for i, net in enumerate(TRACKS):
-    track_y[net] = (channel_top - i * TRACK_PITCH - TRACK_H, channel_top - i * TRACK_PITCH)
-channel_bottom = channel_top - (len(TRACKS) - 1) * TRACK_PITCH - TRACK_H
+edge = channel_top
+for net in TRACKS:
+    height = TRACK_H.get(net, 0.8)
+    track_y[net] = (edge - height, edge)
+    edge -= height + TRACK_GAP
+channel_bottom = edge + TRACK_GAP
 
-for x, y, net, width in stubs_m5:
+for x, y, net, width, current, name in stubs_m5:
     low, high = track_y[net]
     rect(METAL[5], x - width / 2, low + 0.1, x + width / 2, y + 0.3)
-    fill(VIA[4], x - width / 2 + 0.06, low + 0.16, x + width / 2 - 0.06, high - 0.06)
+    cuts = fill(VIA[4], x - width / 2 + 0.06, low + 0.16, x + width / 2 - 0.06, high - 0.06)
+    if current > 0:
+        record(name, net, ["Metal5"], width=width, current=current)
+        record(f"{name}, Via4 to the track", net, ["Via4"], cuts=cuts, current=current)
 
 # ------------------------------------------------------------------------------
 # Tail gate decoupling MIM, east of the tail row
@@ -584,7 +924,7 @@ assert mim_y + side + 0.6 < ROW_Y[3] + 8.0, "MIM reaches the stage 3 drain buses
 place("decouple", mim_x, mim_y)
 
 # top plate: gate bar to a pad stacked to TopMetal1, strap onto the plate
-pad = (tail_end + 0.6, TAIL_Y - 0.5, tail_end + 4.6, TAIL_Y + 3.5)
+pad = (tail_end + 2.5, TAIL_Y - 0.5, tail_end + 6.5, TAIL_Y + 3.5)   # clear of the vss line
 rect(METAL[1], tail_end - 0.1, TAIL_Y - 0.50, pad[0] + 0.1, TAIL_Y - 0.24)
 for level in range(1, 6):
     rect(METAL[level], *pad)
@@ -619,17 +959,24 @@ stubs_m3 = []
 x = TAIL_X
 for name, drain, gate in SMALL_PMOS:
     drain_at, gate_at, width = mos_small(name, x, feed_y, +1, vdd_rail[1] - 0.1, 3)
-    stubs_m3.append((drain_at[0], drain_at[1], drain, 0.3))
-    stubs_m3.append((gate_at[0], gate_at[1], gate, 0.3))
+    stubs_m3.append((drain_at[0], drain_at[1], drain, 0.3, 0.0, ""))
+    stubs_m3.append((gate_at[0], gate_at[1], gate, 0.3, 0.0, ""))
     x += max(2.0, width + 0.8)
 feed_start = x
 
+unit_ma = {"T": REFERENCE_MA, "F": REPLICA_MA / 5, "P": REFERENCE_MA, "N": REFERENCE_MA}
+what = {"T": "Tail feed unit", "F": "Replica feed unit", "P": "Mirror unit on pb", "N": "Mirror unit on nb"}
 for token in FEED_ORDER.split():
     finger = mos_geometry(names[token])["finger"]
     geometry, plate = mos_multi(names[token], x, feed_top - finger, +1, vdd_rail[1] - 0.1)
     middle = (plate[0] + plate[2]) / 2
-    fill(VIA[2], middle - 0.44, plate[1] + 0.26, middle + 0.44, plate[3] - 0.06)
-    stubs_m3.append((middle, plate[1] + 0.2, nets[token], 1.0))
+    cuts = fill(VIA[2], middle - 0.44, plate[1] + 0.26, middle + 0.44, plate[3] - 0.06)
+    stubs_m3.append((middle, plate[1] + 0.2, nets[token], 1.0, unit_ma[token], what[token]))
+    sizes = pcell_stripes("pmos", DEVICES[names[token]][1], False)
+    assert STRIPE_MOS in sizes, f"{names[token]}: PCell stripes {sizes}, STRIPE_MOS {STRIPE_MOS}"
+    record(f"{what[token]} stripe", nets[token], ["Metal1"], width=STRIPE_MOS,
+           current=2 * unit_ma[token] / geometry["ng"])
+    record(f"{what[token]} plate, Via2", nets[token], ["Via2"], cuts=cuts, current=unit_ma[token])
     x += geometry["width"] + FEED_GAP
 feed_end = x - FEED_GAP
 
@@ -637,16 +984,22 @@ feed_end = x - FEED_GAP
 rect(METAL[1], feed_start, feed_top + 0.24, feed_end + 1.3, feed_top + 0.50)
 rect(METAL[1], feed_end + 0.5, feed_top + 0.24, feed_end + 1.3, feed_top + 1.0)
 stack(feed_end + 0.9, feed_top + 0.7, 1, 3)
-stubs_m3.append((feed_end + 0.9, feed_top + 0.7, "pb", 0.4))
+stubs_m3.append((feed_end + 0.9, feed_top + 0.7, "pb", 0.4, 0.0, ""))
 pmos_end = feed_end + 1.3
 
-for x, y, net, width in stubs_m3:
+for x, y, net, width, current, name in stubs_m3:
     low, high = track_y[net]
     rect(METAL[3], x - width / 2, y - 0.3, x + width / 2, high - 0.1)
-    fill(VIA[3], x - width / 2 + 0.06, low + 0.06, x + width / 2 - 0.06, high - 0.16)
+    cuts = fill(VIA[3], x - width / 2 + 0.06, low + 0.06, x + width / 2 - 0.06, high - 0.16)
+    if current > 0:
+        record(f"{name} stub", net, ["Metal3"], width=width, current=current)
+        record(f"{name} stub, Via3 to the track", net, ["Via3"], cuts=cuts, current=current)
 
-# vdd rail, well tie and well
+# vdd rail on Metal1 and Metal2, well tie and well
 rect(METAL[1], TAIL_X - 0.5, vdd_rail[0], pmos_end, vdd_rail[1])
+rect(METAL[2], TAIL_X - 0.5, vdd_rail[0], pmos_end, vdd_rail[1])
+fill(VIA[1], TAIL_X - 0.44, vdd_rail[0] + 0.06, pmos_end - 0.06, vdd_rail[1] - 0.06)
+record("vdd rail", "vdd", ["Metal1", "Metal2"], width=vdd_rail[1] - vdd_rail[0], current=VDD_MA)
 place(("ntap1", "1u", f"{pmos_end - TAIL_X:.2f}u", 1, 1), pmos_end, vdd_rail[0] + 0.5, 1)
 rect(NWELL, TAIL_X - 1.0, vdd_rail[0] - 0.3, pmos_end + 0.6, feed_top + 1.6)
 label("vdd", 1, TAIL_X, (vdd_rail[0] + vdd_rail[1]) / 2)
@@ -655,10 +1008,14 @@ label("vdd", 1, TAIL_X, (vdd_rail[0] + vdd_rail[1]) / 2)
 # Each track ends 1 um past its outermost stubs. Full-width tracks gave the
 # start-up node 35 fF, half of it to enb and the rs source, which the weak
 # pull-up took 30 ns to charge after en.
+TRACK_MA = {"bias": INPUT_MA, "igcm": REPLICA_MA, "nb": REFERENCE_MA, "pb": REFERENCE_MA,
+            "source": REFERENCE_MA}
 for net, (low, high) in track_y.items():
-    ends = [x for x, y, name, width in stubs_m3 + stubs_m5 if name == net]
+    ends = [item[0] for item in stubs_m3 + stubs_m5 if item[2] == net]
     west = -1.0 if net in ("en", "igcm") else min(ends) - 1.0
     rect(METAL[4], west, low, max(ends) + 1.0, high)
+    if net in TRACK_MA:
+        record(f"Channel track {net}", net, ["Metal4"], width=high - low, current=TRACK_MA[net])
 label("en", 4, -0.8, sum(track_y["en"]) / 2)
 label("igcm", 4, -0.8, sum(track_y["igcm"]) / 2)
 
@@ -669,3 +1026,13 @@ label("igcm", 4, -0.8, sum(track_y["igcm"]) / 2)
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/ta_core.gds")
 print(f"ta_core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+
+# current table for the datasheet, then the check against the kit's limits
+with open("doc/core_current.md", "w") as handle:
+    handle.write(table(segments, "layout/ta_core.py (make layout) from the drawn core"))
+failures = check(segments)
+for failure in failures:
+    print(f"ta_core: current density: {failure}")
+if failures:
+    sys.exit(f"ta_core: {len(failures)} segments drawn short of their current at ff_hot")
+print(f"ta_core: {len(segments)} current segments within the kit's DC limits")
