@@ -15,8 +15,8 @@ PICTURE = "doc/ta_core.png"
 COLOURS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 PIXELS  = (1000, 1000)
 
-# layers shown: Activ, GatPoly, NWell, Metal1 to Metal5, MIM, TopMetal1
-SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)}
+# layers shown: Activ, GatPoly, NWell, Metal1 to Metal5, MIM, TopMetal1, TopMetal2
+SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (134, 0)}
 
 if not os.path.exists(GDS):
     sys.exit(f"{GDS} is missing: run make layout first")

@@ -817,7 +817,7 @@ def rf_band_unit(name, x, gate, source, drain, current=0.0, label=""):
                 record(f"{label} source to the vss rail, Via1 and Via2", "vss", ["Via1"],
                        cuts=min(via1, via2), current=current)
         elif net != "up" and current > 0 and bar == "drain":
-            top_y = y + 1.40 + 0.52 * geometry["ng"] + 0.2
+            top_y = y + 1.40 + 0.52 * (geometry["ng"] - 1) + 0.2    # last drain stripe
             rect(METAL[5], x + x1, low[0], x + x2, top_y)
             via4 = fill(VIA[4], x + x1 + 0.06, low[0] + 0.06, x + x2 - 0.06, top_y - 0.06)
             record(f"{label} drain bar to its stub, Via4", net, ["Via4"], cuts=via4, current=current)
@@ -845,7 +845,7 @@ copy = rf_band_unit("copy", copy_x, "igcm", "up", "bias", INPUT_MA, "Mirror copy
 x1, x2 = copy["source"]
 for level in (3, 4):
     rect(METAL[level], copy_x + x1, unit_top - 2.0, copy_x + x2, input_band[3])
-cuts = fill(VIA[3], copy_x + x1 + 0.06, unit_top - 2.0, copy_x + x2 - 0.06, input_band[3] - 0.06)
+fill(VIA[3], copy_x + x1 + 0.06, band + 0.1, copy_x + x2 - 0.06, input_band[1] - 0.06)   # above its own bar's cuts
 record("Mirror copy source to the input", "input", ["Metal3", "Metal4"], width=x2 - x1, current=INPUT_MA)
 
 # reference units east of the copy, common centroid, dummies at the ends
@@ -877,15 +877,15 @@ band_end = max(resistor_x + 1.5, tail_end)
 rect(METAL[1], SPINE_X[0], band_rail[0], band_end, band_rail[1])
 place(("ptap1", "1u", f"{band_end - 1.0:.2f}u", 1, 1), band_end, band - 1.2, 1)
 rect(METAL[2], SPINE_X[0], band_rail[0], SPINE_X[1], ROW_Y[1] + 7.0)
-fill(VIA[1], SPINE_X[0] + 0.06, band_rail[0] + 0.06, SPINE_X[1] - 0.06, band_rail[1] - 0.06)
+spine_cuts = fill(VIA[1], SPINE_X[0] + 0.06, band_rail[0] + 0.06, SPINE_X[1] - 0.06, band_rail[1] - 0.06)
 record("Band vss rail", "vss", ["Metal1"], width=band_rail[1] - band_rail[0], current=2 * REFERENCE_MA)
 
 # band rail up to the vss line at its west end
 corner = (SPINE_X[0], band_rail[0], SPINE_X[0] + 2.0, band_rail[1])
 for level in (2, 3, 4, 5):
     rect(METAL[level], *corner)
-cuts = min(fill(VIA[level], corner[0] + 0.06, corner[1] + 0.06, corner[2] - 0.06, corner[3] - 0.06)
-           for level in (1, 2, 3, 4))
+cuts = min([spine_cuts] + [fill(VIA[level], corner[0] + 0.06, corner[1] + 0.06, corner[2] - 0.06, corner[3] - 0.06)
+                           for level in (2, 3, 4)])
 top_cuts = fill_top(corner[0] + TV1_BELOW, max(corner[1], vss_bus[0]) + TV1_ABOVE, corner[2] - TV1_BELOW,
                     min(corner[3], vss_bus[1]) - TV1_ABOVE)
 record("Band rail to the vss line, Via1 to Via4", "vss", ["Via1"], cuts=cuts, current=2 * REFERENCE_MA)
@@ -1033,6 +1033,7 @@ with open("doc/core_current.md", "w") as handle:
 failures = check(segments)
 for failure in failures:
     print(f"ta_core: current density: {failure}")
+# KLayout ends with status 0 on sys.exit, so the failure is an exception
 if failures:
-    sys.exit(f"ta_core: {len(failures)} segments drawn short of their current at ff_hot")
+    raise RuntimeError(f"ta_core: {len(failures)} segments drawn short of their current at ff_hot")
 print(f"ta_core: {len(segments)} current segments within the kit's DC limits")

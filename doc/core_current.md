@@ -124,7 +124,7 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Mirror copy drain stripe, Via1 and Via2 | bias | Via1 |  | 2 | 1 | 0.46 | 0.80 | 57 |
 | Mirror copy drain bar | bias | Metal3+Metal4 | 0.91 |  | 1 | 2.29 | 3.64 | 63 |
 | Mirror copy drain bar, Via3 | bias | Via3 |  | 32 | 1 | 2.29 | 12.80 | 18 |
-| Mirror copy drain bar to its stub, Via4 | bias | Via4 |  | 34 | 1 | 2.29 | 13.60 | 17 |
+| Mirror copy drain bar to its stub, Via4 | bias | Via4 |  | 32 | 1 | 2.29 | 12.80 | 18 |
 | Mirror copy source to the input | input | Metal3+Metal4 | 0.88 |  | 1 | 2.29 | 3.52 | 65 |
 | Reference diode source stripe | vss | Metal1 | 0.28 |  | 1 | 0.26 | 0.28 | 92 |
 | Reference diode source stripe, Via1 and Via2 | vss | Via1 |  | 2 | 1 | 0.46 | 0.80 | 57 |
@@ -135,10 +135,10 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Reference diode drain bar | nb | Metal3+Metal4 | 0.83 |  | 1 | 0.46 | 3.32 | 14 |
 | Reference diode drain bar, Via3 | nb | Via3 |  | 14 | 1 | 0.46 | 5.60 | 8 |
 | Reference diode source to the vss rail, Via1 and Via2 | vss | Via1 |  | 6 | 1 | 0.46 | 2.40 | 19 |
-| Reference diode drain bar to its stub, Via4 | nb | Via4 |  | 16 | 1 | 0.46 | 6.40 | 7 |
+| Reference diode drain bar to its stub, Via4 | nb | Via4 |  | 14 | 1 | 0.46 | 5.60 | 8 |
 | Resistor head stack, Via1 to Via4 | source | Via1 |  | 2 | 1 | 0.46 | 0.80 | 57 |
 | Band vss rail | vss | Metal1 | 2.00 |  | 1 | 0.92 | 2.00 | 46 |
-| Band rail to the vss line, Via1 to Via4 | vss | Via1 |  | 16 | 1 | 0.92 | 6.40 | 14 |
+| Band rail to the vss line, Via1 to Via4 | vss | Via1 |  | 8 | 1 | 0.92 | 3.20 | 29 |
 | Band rail to the vss line, TopVia1 | vss | TopVia1 |  | 2 | 1 | 0.92 | 2.80 | 33 |
 | Mirror copy drain stub | bias | Metal5 | 1.40 |  | 1 | 2.29 | 2.80 | 82 |
 | Mirror copy drain stub, Via4 to the track | bias | Via4 |  | 9 | 1 | 2.29 | 3.60 | 64 |
