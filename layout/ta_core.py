@@ -14,7 +14,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
-from current_check import Segment, check, table   # noqa: E402
+from current_check import LIMITS, Segment, check, table   # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -399,13 +399,19 @@ def mos_multi(name, x, y, gate_side, source_to, fingers=None):
     return geometry, plate
 
 
-def mos_banded(name, x, y, current, fingers=None, drain_top=True, label="", net=("", "vss")):
+def mos_banded(name, x, y, current, fingers=None, drain_top=True, label="", net=("", "vss"), lean=False):
     # NMOS carrying mA: gate bar below the Activ. Every stripe gets Metal1
-    # and Metal2 at 0.26 um with Via1 along its length, and two bands of
-    # Metal3, Metal4 and Metal5 across the device take the drains (one half)
-    # and the sources (the other half) up through Via2 on their own
+    # at 0.26 um, and two bands across the device take the drains (one
+    # half) and the sources (the other half) up through Via2 on their own
     # stripes. A stripe then carries only what its far half collects.
-    # Returns the geometry and the drain and source bands (x1, y1, x2, y2).
+    # Without lean, every stripe has Metal2 along its length and both bands
+    # are Metal3 to Metal5. With lean, for the tails, a stripe has Metal2
+    # under its own band and only as far into the other band as its current
+    # needs, each band has Metal3 only as a pad on its own stripes, the
+    # drain band is Metal4 and Metal5 and the source band Metal5 over
+    # Metal4 pads: full stripes and bands over the other net's stripes gave
+    # each common source twice its capacitance to vss.
+    # Returns the geometry and the drain and source bands (x1, y1, x2, y2, cuts).
     geometry = mos_geometry(name, fingers)
     finger, length = geometry["finger"], geometry["length"]
     pcell, w, l, ng, count = DEVICES[name]
@@ -424,28 +430,54 @@ def mos_banded(name, x, y, current, fingers=None, drain_top=True, label="", net=
     drain_band, source_band = (upper, lower) if drain_top else (lower, upper)
     stripes = geometry["stripes"]
     x1, x2 = x + stripes[0] - 0.13, x + stripes[-1] + 0.13
-    via1, via2 = [], []
+
+    # an inner stripe carries two fingers, collected evenly along it
+    per_stripe = 2 * current / geometry["ng"]
+    density = per_stripe / finger                        # mA per um
+    run = int(90 * 0.26 * LIMITS["Metal1"] / density) / 100 if lean else 0.0   # Metal1 alone at the far end, 10 nm grid
+    via1, via2, pads = [], [], {"drain": [], "source": []}
     for k, stripe in enumerate(stripes):
         centre = x + stripe
+        part = "source" if k % 2 == 0 else "drain"
+        band = source_band if part == "source" else drain_band
         rect(METAL[1], centre - 0.13, y, centre + 0.13, top_y)
-        rect(METAL[2], centre - 0.13, y, centre + 0.13, top_y)
-        via1.append(fill(VIA[1], centre - 0.095, y + 0.05, centre + 0.095, top_y - 0.05))
-        band = source_band if k % 2 == 0 else drain_band
+        if band[0] == y:
+            metal2 = (y, max(band[1], top_y - run))
+        else:
+            metal2 = (min(band[0], y + run), top_y)
+        rect(METAL[2], centre - 0.13, metal2[0], centre + 0.13, metal2[1])
+        via1.append(fill(VIA[1], centre - 0.095, metal2[0] + 0.05, centre + 0.095, metal2[1] - 0.05))
         via2.append(fill(VIA[2], centre - 0.095, band[0] + 0.06, centre + 0.095, band[1] - 0.06))
+        if lean:
+            levels = (3,) if part == "drain" else (3, 4)
+            for level in levels:
+                rect(METAL[level], centre - 0.13, band[0], centre + 0.13, band[1])
+            pads[part].append(min(fill(VIA[level], centre - 0.095, band[0] + 0.06, centre + 0.095, band[1] - 0.06)
+                                  for level in (3, 4)[:len(levels)]))
     bands = []
-    for band in (drain_band, source_band):
+    for part, band in (("drain", drain_band), ("source", source_band)):
+        if lean:
+            levels = (4, 5) if part == "drain" else (5,)
+            for level in levels:
+                rect(METAL[level], x1, band[0], x2, band[1])
+            if part == "drain":
+                fill(VIA[4], x1 + 0.06, band[0] + 0.06, x2 - 0.06, band[1] - 0.06)
+            bands.append((x1, band[0], x2, band[1], sum(pads[part])))
+            continue
         for level in (3, 4, 5):
             rect(METAL[level], x1, band[0], x2, band[1])
         cuts = [fill(VIA[level], x1 + 0.06, band[0] + 0.06, x2 - 0.06, band[1] - 0.06) for level in (3, 4)]
         bands.append((x1, band[0], x2, band[1], min(cuts)))
 
-    # segments: an inner stripe carries two fingers, half of it along the stripe
-    per_stripe = 2 * current / geometry["ng"]
+    # segments: half of a stripe's current runs along it to its band
     beyond = (finger / 2 + 0.13) / finger
     sizes = pcell_stripes(pcell, f"{finger * geometry['ng']:g}u", False)
     assert STRIPE_MOS in sizes, f"{name}: PCell stripes {sizes}, STRIPE_MOS {STRIPE_MOS}"
     for part, net_name in (("drain", net[0]), ("source", net[1])):
         record(f"{label} {part} stripe", net_name, ["Metal1", "Metal2"], width=0.26, current=per_stripe * beyond)
+        if lean:
+            record(f"{label} {part} stripe end", net_name, ["Metal1"], width=0.26, current=density * run)
+            record(f"{label} {part} stripe pad, Via3", net_name, ["Via3"], cuts=min(pads[part]), current=per_stripe)
         record(f"{label} {part} stripe, Via1", net_name, ["Via1"], cuts=min(via1), current=per_stripe)
         record(f"{label} {part} stripe, Via2", net_name, ["Via2"], cuts=min(via2), current=per_stripe)
     return geometry, bands
@@ -706,7 +738,7 @@ for token in TAIL_ORDER.split():
         current = TAIL_UNIT_MA / 2 if half else TAIL_UNIT_MA
         what = f"Stage {stage} tail" + (" half" if half else "")
         geometry, bands = mos_banded(name, x, TAIL_Y, current, DEVICES[name][3] // 2 if half else None,
-                                     label=what, net=(f"s{stage}", "vss"))
+                                     label=what, net=(f"s{stage}", "vss"), lean=True)
         (dx1, dy1, dx2, dy2, dcuts), (sx1, sy1, sx2, sy2, scuts) = bands
 
         # sources down to the vss line

@@ -69,37 +69,49 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 3 swap bridge, TopVia2 | d3n | TopVia2 |  | 2 | 4 | 4.60 | 20.00 | 23 |
 | Stage 3 trunk | s3 | TopMetal1 | 1.64 |  | 1 | 9.20 | 24.60 | 37 |
 | Stage 1 tail drain stripe | s1 | Metal1+Metal2 | 0.26 |  | 4 | 0.48 | 0.78 | 62 |
-| Stage 1 tail drain stripe, Via1 | s1 | Via1 |  | 10 | 4 | 0.92 | 4.00 | 23 |
+| Stage 1 tail drain stripe end | s1 | Metal1 | 0.26 |  | 4 | 0.23 | 0.26 | 90 |
+| Stage 1 tail drain stripe pad, Via3 | s1 | Via3 |  | 5 | 4 | 0.92 | 2.00 | 46 |
+| Stage 1 tail drain stripe, Via1 | s1 | Via1 |  | 8 | 4 | 0.92 | 3.20 | 29 |
 | Stage 1 tail drain stripe, Via2 | s1 | Via2 |  | 5 | 4 | 0.92 | 2.00 | 46 |
 | Stage 1 tail source stripe | vss | Metal1+Metal2 | 0.26 |  | 4 | 0.48 | 0.78 | 62 |
-| Stage 1 tail source stripe, Via1 | vss | Via1 |  | 10 | 4 | 0.92 | 4.00 | 23 |
+| Stage 1 tail source stripe end | vss | Metal1 | 0.26 |  | 4 | 0.23 | 0.26 | 90 |
+| Stage 1 tail source stripe pad, Via3 | vss | Via3 |  | 5 | 4 | 0.92 | 2.00 | 46 |
+| Stage 1 tail source stripe, Via1 | vss | Via1 |  | 8 | 4 | 0.92 | 3.20 | 29 |
 | Stage 1 tail source stripe, Via2 | vss | Via2 |  | 5 | 4 | 0.92 | 2.00 | 46 |
 | Stage 1 tail source band, TopVia1 | vss | TopVia1 |  | 24 | 4 | 9.20 | 33.60 | 27 |
-| Stage 1 tail bands, Via3 and Via4 | s1 | Via3 |  | 110 | 4 | 9.20 | 44.00 | 21 |
+| Stage 1 tail bands, Via3 and Via4 | s1 | Via3 |  | 50 | 4 | 9.20 | 20.00 | 46 |
 | Stage 1 tail drain band | s1 | Metal3+Metal4+Metal5 | 2.37 |  | 4 | 3.72 | 14.22 | 26 |
 | Stage 1 tail riser | s1 | Metal3+Metal4+Metal5 | 2.00 |  | 4 | 9.20 | 12.00 | 77 |
 | Stage 1 tail riser, Via3 and Via4 | s1 | Via3 |  | 48 | 4 | 9.20 | 19.20 | 48 |
 | Stage 1 tail riser, TopVia1 | s1 | TopVia1 |  | 8 | 4 | 9.20 | 11.20 | 82 |
 | Stage 2 tail drain stripe | s2 | Metal1+Metal2 | 0.26 |  | 2 | 0.48 | 0.78 | 62 |
-| Stage 2 tail drain stripe, Via1 | s2 | Via1 |  | 10 | 2 | 0.92 | 4.00 | 23 |
+| Stage 2 tail drain stripe end | s2 | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 90 |
+| Stage 2 tail drain stripe pad, Via3 | s2 | Via3 |  | 5 | 2 | 0.92 | 2.00 | 46 |
+| Stage 2 tail drain stripe, Via1 | s2 | Via1 |  | 8 | 2 | 0.92 | 3.20 | 29 |
 | Stage 2 tail drain stripe, Via2 | s2 | Via2 |  | 5 | 2 | 0.92 | 2.00 | 46 |
 | Stage 2 tail source stripe | vss | Metal1+Metal2 | 0.26 |  | 2 | 0.48 | 0.78 | 62 |
-| Stage 2 tail source stripe, Via1 | vss | Via1 |  | 10 | 2 | 0.92 | 4.00 | 23 |
+| Stage 2 tail source stripe end | vss | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 90 |
+| Stage 2 tail source stripe pad, Via3 | vss | Via3 |  | 5 | 2 | 0.92 | 2.00 | 46 |
+| Stage 2 tail source stripe, Via1 | vss | Via1 |  | 8 | 2 | 0.92 | 3.20 | 29 |
 | Stage 2 tail source stripe, Via2 | vss | Via2 |  | 5 | 2 | 0.92 | 2.00 | 46 |
 | Stage 2 tail source band, TopVia1 | vss | TopVia1 |  | 24 | 2 | 9.20 | 33.60 | 27 |
-| Stage 2 tail bands, Via3 and Via4 | s2 | Via3 |  | 110 | 2 | 9.20 | 44.00 | 21 |
+| Stage 2 tail bands, Via3 and Via4 | s2 | Via3 |  | 50 | 2 | 9.20 | 20.00 | 46 |
 | Stage 2 tail drain band | s2 | Metal3+Metal4+Metal5 | 2.37 |  | 2 | 3.72 | 14.22 | 26 |
 | Stage 2 tail riser | s2 | Metal3+Metal4+Metal5 | 2.00 |  | 2 | 9.20 | 12.00 | 77 |
 | Stage 2 tail riser, Via3 and Via4 | s2 | Via3 |  | 80 | 2 | 9.20 | 32.00 | 29 |
 | Stage 2 tail riser, TopVia1 | s2 | TopVia1 |  | 8 | 2 | 9.20 | 11.20 | 82 |
 | Stage 3 tail half drain stripe | s3 | Metal1+Metal2 | 0.26 |  | 2 | 0.48 | 0.78 | 62 |
-| Stage 3 tail half drain stripe, Via1 | s3 | Via1 |  | 10 | 2 | 0.92 | 4.00 | 23 |
+| Stage 3 tail half drain stripe end | s3 | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 90 |
+| Stage 3 tail half drain stripe pad, Via3 | s3 | Via3 |  | 5 | 2 | 0.92 | 2.00 | 46 |
+| Stage 3 tail half drain stripe, Via1 | s3 | Via1 |  | 8 | 2 | 0.92 | 3.20 | 29 |
 | Stage 3 tail half drain stripe, Via2 | s3 | Via2 |  | 5 | 2 | 0.92 | 2.00 | 46 |
 | Stage 3 tail half source stripe | vss | Metal1+Metal2 | 0.26 |  | 2 | 0.48 | 0.78 | 62 |
-| Stage 3 tail half source stripe, Via1 | vss | Via1 |  | 10 | 2 | 0.92 | 4.00 | 23 |
+| Stage 3 tail half source stripe end | vss | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 90 |
+| Stage 3 tail half source stripe pad, Via3 | vss | Via3 |  | 5 | 2 | 0.92 | 2.00 | 46 |
+| Stage 3 tail half source stripe, Via1 | vss | Via1 |  | 8 | 2 | 0.92 | 3.20 | 29 |
 | Stage 3 tail half source stripe, Via2 | vss | Via2 |  | 5 | 2 | 0.92 | 2.00 | 46 |
 | Stage 3 tail half source band, TopVia1 | vss | TopVia1 |  | 12 | 2 | 4.60 | 16.80 | 27 |
-| Stage 3 tail half bands, Via3 and Via4 | s3 | Via3 |  | 55 | 2 | 4.60 | 22.00 | 21 |
+| Stage 3 tail half bands, Via3 and Via4 | s3 | Via3 |  | 25 | 2 | 4.60 | 10.00 | 46 |
 | Stage 3 tail half drain band | s3 | Metal3+Metal4+Metal5 | 2.37 |  | 2 | 1.87 | 14.22 | 13 |
 | Stage 3 tail half riser | s3 | Metal3+Metal4+Metal5 | 1.00 |  | 2 | 4.60 | 6.00 | 77 |
 | Stage 3 tail half riser, Via3 and Via4 | s3 | Via3 |  | 54 | 2 | 4.60 | 21.60 | 21 |
