@@ -314,8 +314,25 @@ def rf_unit(name, x, y, gate_to, source_to, drain_to, current=0.0, net="", label
                 for level in (1, 2):
                     rect(VIA[level], centre - 0.095, stripe - 0.095, centre + 0.095, stripe + 0.095)
             continue
-        rect(METAL[4], x + x1, low, x + x2, high)
-        via3 = fill(VIA[3], x + x1 + 0.06, low + 0.06, x + x2 - 0.06, high - 0.06)
+        # Metal4 only where the bar carries more than Metal3 alone, so that
+        # the two bars of a unit run side by side on Metal3 only: each bar
+        # collects from its far end and gets Metal4 from the first stripe
+        # that Metal3 alone cannot take on to its exit.
+        finger = current / ng
+        alone = 0.9 * (x2 - x1) * LIMITS["Metal3"]
+        down = (to[0] + to[1]) / 2 < (own[0] + own[-1]) / 2
+        order = own[::-1] if down else own                  # far end first
+        taken = 0.0
+        for stripe in order:
+            share = finger if stripe in (stripes[0], stripes[-1]) else 2 * finger
+            if taken + share > alone:
+                break
+            taken += share
+        else:
+            stripe = order[-1]
+        low4, high4 = (low, stripe + 0.2) if down else (stripe - 0.2, high)
+        rect(METAL[4], x + x1, low4, x + x2, high4)
+        via3 = fill(VIA[3], x + x1 + 0.06, low4 + 0.06, x + x2 - 0.06, high4 - 0.06)
         cuts = []
         for stripe in own:
             rect(METAL[2], x + x1, stripe - 0.14, x + x2, stripe + 0.14)
@@ -324,11 +341,11 @@ def rf_unit(name, x, y, gate_to, source_to, drain_to, current=0.0, net="", label
 
         # An inner stripe carries two fingers; the part collected beyond its
         # bar's near edge runs along the stripe.
-        finger = current / ng
         beyond = (x1 - first) / (last - first) if bar == "drain" else (last - x2) / (last - first)
         record(f"{label} {bar} stripe", net[bar], ["Metal1"], width=STRIPE_RF, current=2 * finger * beyond)
         record(f"{label} {bar} stripe, Via1 and Via2", net[bar], ["Via1"], cuts=min(cuts), current=2 * finger)
         record(f"{label} {bar} bar", net[bar], ["Metal3", "Metal4"], width=x2 - x1, current=current)
+        record(f"{label} {bar} bar, Metal3 alone", net[bar], ["Metal3"], width=x2 - x1, current=taken)
         record(f"{label} {bar} bar, Via3", net[bar], ["Via3"], cuts=via3, current=current)
     return geometry
 
@@ -851,6 +868,7 @@ def rf_band_unit(name, x, gate, source, drain, current=0.0, label=""):
         elif net != "up" and current > 0 and bar == "drain":
             top_y = y + 1.40 + 0.52 * (geometry["ng"] - 1) + 0.2    # last drain stripe
             rect(METAL[5], x + x1, low[0], x + x2, top_y)
+            rect(METAL[4], x + x1, low[0], x + x2, top_y)      # under all of the Via4 array
             via4 = fill(VIA[4], x + x1 + 0.06, low[0] + 0.06, x + x2 - 0.06, top_y - 0.06)
             record(f"{label} drain bar to its stub, Via4", net, ["Via4"], cuts=via4, current=current)
             width = 1.4 if current > 1.0 else 0.8

@@ -13,11 +13,13 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 1 pair unit source stripe | s1 | Metal1 | 0.28 |  | 16 | 0.26 | 0.28 | 93 |
 | Stage 1 pair unit source stripe, Via1 and Via2 | s1 | Via1 |  | 2 | 16 | 0.46 | 0.80 | 58 |
 | Stage 1 pair unit source bar | s1 | Metal3+Metal4 | 0.80 |  | 16 | 2.30 | 3.20 | 72 |
-| Stage 1 pair unit source bar, Via3 | s1 | Via3 |  | 56 | 16 | 2.30 | 22.40 | 10 |
+| Stage 1 pair unit source bar, Metal3 alone | s1 | Metal3 | 0.80 |  | 16 | 1.15 | 1.60 | 72 |
+| Stage 1 pair unit source bar, Via3 | s1 | Via3 |  | 44 | 16 | 2.30 | 17.60 | 13 |
 | Stage 1 pair unit drain stripe | d1p | Metal1 | 0.28 |  | 16 | 0.26 | 0.28 | 93 |
 | Stage 1 pair unit drain stripe, Via1 and Via2 | d1p | Via1 |  | 2 | 16 | 0.46 | 0.80 | 58 |
 | Stage 1 pair unit drain bar | d1p | Metal3+Metal4 | 0.83 |  | 16 | 2.30 | 3.32 | 69 |
-| Stage 1 pair unit drain bar, Via3 | d1p | Via3 |  | 36 | 16 | 2.30 | 14.40 | 16 |
+| Stage 1 pair unit drain bar, Metal3 alone | d1p | Metal3 | 0.83 |  | 16 | 1.38 | 1.66 | 83 |
+| Stage 1 pair unit drain bar, Via3 | d1p | Via3 |  | 24 | 16 | 2.30 | 9.60 | 24 |
 | Stage 1 pair unit drain, Via4 to the landing | d1p | Via4 |  | 8 | 16 | 2.30 | 3.20 | 72 |
 | Stage 1 pair unit drain, TopVia1 landing | d1p | TopVia1 |  | 2 | 16 | 2.30 | 2.80 | 82 |
 | Stage 1 pair unit source, Via4 to the landing | s1 | Via4 |  | 8 | 16 | 2.30 | 3.20 | 72 |
@@ -33,11 +35,13 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 2 pair unit source stripe | s2 | Metal1 | 0.28 |  | 8 | 0.26 | 0.28 | 93 |
 | Stage 2 pair unit source stripe, Via1 and Via2 | s2 | Via1 |  | 2 | 8 | 0.46 | 0.80 | 58 |
 | Stage 2 pair unit source bar | s2 | Metal3+Metal4 | 0.80 |  | 8 | 2.30 | 3.20 | 72 |
-| Stage 2 pair unit source bar, Via3 | s2 | Via3 |  | 56 | 8 | 2.30 | 22.40 | 10 |
+| Stage 2 pair unit source bar, Metal3 alone | s2 | Metal3 | 0.80 |  | 8 | 1.15 | 1.60 | 72 |
+| Stage 2 pair unit source bar, Via3 | s2 | Via3 |  | 44 | 8 | 2.30 | 17.60 | 13 |
 | Stage 2 pair unit drain stripe | d2p | Metal1 | 0.28 |  | 8 | 0.26 | 0.28 | 93 |
 | Stage 2 pair unit drain stripe, Via1 and Via2 | d2p | Via1 |  | 2 | 8 | 0.46 | 0.80 | 58 |
 | Stage 2 pair unit drain bar | d2p | Metal3+Metal4 | 0.83 |  | 8 | 2.30 | 3.32 | 69 |
-| Stage 2 pair unit drain bar, Via3 | d2p | Via3 |  | 36 | 8 | 2.30 | 14.40 | 16 |
+| Stage 2 pair unit drain bar, Metal3 alone | d2p | Metal3 | 0.83 |  | 8 | 1.38 | 1.66 | 83 |
+| Stage 2 pair unit drain bar, Via3 | d2p | Via3 |  | 24 | 8 | 2.30 | 9.60 | 24 |
 | Stage 2 pair unit drain, Via4 to the landing | d2p | Via4 |  | 8 | 8 | 2.30 | 3.20 | 72 |
 | Stage 2 pair unit drain, TopVia1 landing | d2p | TopVia1 |  | 2 | 8 | 2.30 | 2.80 | 82 |
 | Stage 2 pair unit source, Via4 to the landing | s2 | Via4 |  | 8 | 8 | 2.30 | 3.20 | 72 |
@@ -53,11 +57,13 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 3 pair unit source stripe | s3 | Metal1 | 0.28 |  | 4 | 0.26 | 0.28 | 93 |
 | Stage 3 pair unit source stripe, Via1 and Via2 | s3 | Via1 |  | 2 | 4 | 0.46 | 0.80 | 58 |
 | Stage 3 pair unit source bar | s3 | Metal3+Metal4 | 0.80 |  | 4 | 2.30 | 3.20 | 72 |
-| Stage 3 pair unit source bar, Via3 | s3 | Via3 |  | 56 | 4 | 2.30 | 22.40 | 10 |
+| Stage 3 pair unit source bar, Metal3 alone | s3 | Metal3 | 0.80 |  | 4 | 1.15 | 1.60 | 72 |
+| Stage 3 pair unit source bar, Via3 | s3 | Via3 |  | 44 | 4 | 2.30 | 17.60 | 13 |
 | Stage 3 pair unit drain stripe | d3p | Metal1 | 0.28 |  | 4 | 0.26 | 0.28 | 93 |
 | Stage 3 pair unit drain stripe, Via1 and Via2 | d3p | Via1 |  | 2 | 4 | 0.46 | 0.80 | 58 |
 | Stage 3 pair unit drain bar | d3p | Metal3+Metal4 | 0.83 |  | 4 | 2.30 | 3.32 | 69 |
-| Stage 3 pair unit drain bar, Via3 | d3n | Via3 |  | 36 | 4 | 2.30 | 14.40 | 16 |
+| Stage 3 pair unit drain bar, Metal3 alone | d3p | Metal3 | 0.83 |  | 4 | 1.38 | 1.66 | 83 |
+| Stage 3 pair unit drain bar, Via3 | d3n | Via3 |  | 24 | 4 | 2.30 | 9.60 | 24 |
 | Stage 3 pair unit drain, Via4 to the landing | d3p | Via4 |  | 8 | 4 | 2.30 | 3.20 | 72 |
 | Stage 3 pair unit drain, TopVia1 landing | d3p | TopVia1 |  | 2 | 4 | 2.30 | 2.80 | 82 |
 | Stage 3 pair unit source, Via4 to the landing | s3 | Via4 |  | 8 | 4 | 2.30 | 3.20 | 72 |
@@ -131,20 +137,24 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Mirror copy source stripe | input | Metal1 | 0.28 |  | 1 | 0.26 | 0.28 | 92 |
 | Mirror copy source stripe, Via1 and Via2 | input | Via1 |  | 2 | 1 | 0.46 | 0.80 | 57 |
 | Mirror copy source bar | input | Metal3+Metal4 | 0.88 |  | 1 | 2.29 | 3.52 | 65 |
-| Mirror copy source bar, Via3 | input | Via3 |  | 34 | 1 | 2.29 | 13.60 | 17 |
+| Mirror copy source bar, Metal3 alone | input | Metal3 | 0.88 |  | 1 | 1.15 | 1.76 | 65 |
+| Mirror copy source bar, Via3 | input | Via3 |  | 22 | 1 | 2.29 | 8.80 | 26 |
 | Mirror copy drain stripe | bias | Metal1 | 0.28 |  | 1 | 0.26 | 0.28 | 92 |
 | Mirror copy drain stripe, Via1 and Via2 | bias | Via1 |  | 2 | 1 | 0.46 | 0.80 | 57 |
 | Mirror copy drain bar | bias | Metal3+Metal4 | 0.91 |  | 1 | 2.29 | 3.64 | 63 |
-| Mirror copy drain bar, Via3 | bias | Via3 |  | 32 | 1 | 2.29 | 12.80 | 18 |
+| Mirror copy drain bar, Metal3 alone | bias | Metal3 | 0.91 |  | 1 | 1.38 | 1.82 | 76 |
+| Mirror copy drain bar, Via3 | bias | Via3 |  | 18 | 1 | 2.29 | 7.20 | 32 |
 | Mirror copy drain bar to its stub, Via4 | bias | Via4 |  | 32 | 1 | 2.29 | 12.80 | 18 |
 | Mirror copy source to the input | input | Metal3+Metal4 | 0.88 |  | 1 | 2.29 | 3.52 | 65 |
 | Reference diode source stripe | vss | Metal1 | 0.28 |  | 1 | 0.26 | 0.28 | 92 |
 | Reference diode source stripe, Via1 and Via2 | vss | Via1 |  | 2 | 1 | 0.46 | 0.80 | 57 |
 | Reference diode source bar | vss | Metal3+Metal4 | 0.80 |  | 1 | 0.46 | 3.20 | 14 |
-| Reference diode source bar, Via3 | vss | Via3 |  | 16 | 1 | 0.46 | 6.40 | 7 |
+| Reference diode source bar, Metal3 alone | vss | Metal3 | 0.80 |  | 1 | 0.46 | 1.60 | 29 |
+| Reference diode source bar, Via3 | vss | Via3 |  | 12 | 1 | 0.46 | 4.80 | 10 |
 | Reference diode drain stripe | nb | Metal1 | 0.28 |  | 1 | 0.26 | 0.28 | 92 |
 | Reference diode drain stripe, Via1 and Via2 | nb | Via1 |  | 2 | 1 | 0.46 | 0.80 | 57 |
 | Reference diode drain bar | nb | Metal3+Metal4 | 0.83 |  | 1 | 0.46 | 3.32 | 14 |
+| Reference diode drain bar, Metal3 alone | nb | Metal3 | 0.83 |  | 1 | 0.46 | 1.66 | 28 |
 | Reference diode drain bar, Via3 | nb | Via3 |  | 14 | 1 | 0.46 | 5.60 | 8 |
 | Reference diode source to the vss rail, Via1 and Via2 | vss | Via1 |  | 6 | 1 | 0.46 | 2.40 | 19 |
 | Reference diode drain bar to its stub, Via4 | nb | Via4 |  | 14 | 1 | 0.46 | 5.60 | 8 |
