@@ -1,4 +1,4 @@
-# Drawn core carrying two to thirty times the kit's DC current limit (open)
+# Drawn core carrying two to thirty times the kit's DC current limit (fixed, common-mode rows open)
 
 **Seen.** The drawn core of 2b63d54 passed DRC and LVS while its bias metal
 carried far more than the average DC limits of the kit's technology LEF
@@ -30,23 +30,80 @@ nor LVS carries a current rule, so nothing in the build saw the current.
 **Fix.** layout/ta_core.py draws the high-current paths on TopMetal1 (the vss
 line under the tails, the source buses, the drain tracks, the collectors and
 the stage 3 trunk) and on TopMetal2 where they cross (the stage 1 and 2
-trunks and the swap bridges of the drain tracks). Pair units have Metal3 and
-Metal4 bars that split each stripe between them, with two cuts a stripe, and
-the tails carry Metal1 and Metal2 on every stripe with a drain band and a
-source band of Metal3 to Metal5 across the device. Each drawn segment is
-recorded with its width or cut count as drawn, and `make layout` fails and
-names any segment short of its ff_hot current. The table of 564 segments is
-generated into the document 'Current density of the drawn core'; the highest
-use is 93% (the pair unit stripes, Metal1 at 0.28 um). DRC, LVS and
+trunks and the swap bridges of the drain tracks). Pair units have wide
+Metal3 bars that split each stripe between them, with two cuts a stripe,
+and Metal4 where Metal3 alone falls short of the bar's current. The tails
+carry Metal1 at 0.26 um on every stripe with a drain band and a source band
+across the device, and Metal2 where a stripe's current needs it (attempts 1
+and 2 below give the details). Each drawn segment is recorded with its width
+or cut count as drawn, and `make layout` fails and names any segment short
+of its ff_hot current. The table of 656 segments is generated into the
+document 'Current density of the drawn core'; the highest use is 93% (the
+pair unit stripes, Metal1 at 0.28 um). DRC, LVS and
 extraction pass (`signoff run signoff/ta_core.toml`).
 
-**Open.** The rewired core adds wiring capacitance, most of it on the common
-sources: s1 to vss rises from 76 to 204 fF and s1 to each stage 1 drain from
-28 to 44 fF (extracted netlists of `signoff sim`). On the extracted core
-(`signoff sim signoff/taper_amp.toml sparam sparam_vss noise --samples 0` at
-the five corners), common-mode mu with an ideal vss falls from 1.0004 to
-0.934 (tt), 0.968 (ss_cold) and 0.831 (ff_cold), and the 6 GHz drop from tt
-to ss_hot grows from 1.99 to 2.01 dB. At the slow, hot crossing with bcs
-passives, common-mode mu with the vss return falls from 1.0004 to 0.850.
-The rows are not yet re-centred; the likely first step is less source
-capacitance in the tails (Metal2 only under each stripe's own band).
+**Common-mode rows.** The rewired core of e6d0f20 adds wiring capacitance,
+most of it on the common sources, and the common-mode rows that were met
+before fell: common-mode mu with an ideal vss 0.934 (tt), 0.968 (ss_cold)
+and 0.831 (ff_cold) against 1.0004 before, and at the slow, hot crossing
+with bcs passives common-mode mu with the vss return 0.850. The 6 GHz drop
+from tt to ss_hot grew from 1.989 to 2.006 dB against 2. Two drawing changes
+have since taken part of the capacitance back without giving back any
+current density (`make layout` passes its check, highest use 93%). The table
+below gives the extracted wiring capacitance of the common sources (fF,
+`signoff run signoff/ta_core.toml`, capacitance only, summed by net pair).
+
+| Net pair | 2b63d54 | e6d0f20 | Tail stripes | Pair bars |
+| --- | ---: | ---: | ---: | ---: |
+| s1 to vss | 76 | 204.2 | 153.2 | 152.7 |
+| s1 to each stage 1 drain | 28 | 44.3 | 44.3 | 35.5 |
+| s1, all | 196 | 356.1 | 305.2 | 287.3 |
+| s2 to vss | | 104.4 | 78.8 | 78.6 |
+| s2 to each stage 2 drain | | 22.1 | 22.1 | 17.8 |
+| s3 to vss | | 56.8 | 43.9 | 43.8 |
+| s3 to each stage 3 drain | | 11.2 | 11.2 | 9.0 |
+
+Three attempts are recorded, with these figures on the extracted core.
+
+1. Tail stripes (a0ca302). Each tail stripe carries Metal2 only under its
+   own band and as far into the other band as its current needs, with
+   Metal1 alone over the last 1.27 um at its far end. Each band has Metal3
+   only as a pad on its own stripes, the drain band is Metal4 and Metal5 and
+   the source band Metal5 over Metal4 pads. Common-mode mu with an ideal vss
+   rose to 0.991 (tt), 1.0006 (ss_cold) and 0.909 (ff_cold), and at the
+   crossing with the vss return to 0.895. The 6 GHz drop stayed at 2.006 dB.
+2. Pair bars (0fce471). The source and drain bars of each pair unit carry
+   Metal4 only where Metal3 alone falls short of their current, the source
+   bar's below and the drain bar's above the middle stripes, so that the two
+   run side by side on Metal3 alone. Common-mode mu with an ideal vss is met
+   at tt (1.0005), ss_cold, ss_hot and ff_hot, and is 0.930 at ff_cold, and at
+   the crossing with the vss return 0.932. The 6 GHz drop is 1.9996 dB.
+3. Dampers (not built). In edited copies of the generated decks of the pair
+   bars' drawing, the three common-mode dampers were retuned. Scaling all
+   three lengths by 0.6 and 1.4 gave 0.990 and 0.968 at tt, 0.901 and 0.891
+   at ff_cold and 0.822 and 0.900 at the crossing (decks of attempt 1). A
+   shorter stage 1 damper with longer stage 2 and 3 dampers (0.40, 2.60 and
+   5.00 um against 0.80, 1.84 and 3.90 um) gave the best pair, 0.9325 at
+   ff_cold and 0.966 at the crossing. The ideal-vss resonance near 18 GHz at
+   ff_cold lies above the dampers' reach, so no length holds both rows.
+
+The same edited decks show which capacitance sets the rows. With the
+source-to-vss wiring of the pair bars' drawing scaled by 0.75 (s1 to vss
+about 115 fF), common-mode mu is 0.996 at ff_cold and 0.967 at the crossing.
+Scaling the source-to-drain wiring by 0.7 gives 0.958 and 0.971. Both
+together are needed. The figures of attempts 1 and 2 come from `signoff sim
+signoff/taper_amp.toml sparam sparam_vss --samples 0 --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim
+signoff/taper_amp_crossing.toml sparam sparam_vss --samples 0` on the
+extracted core.
+
+**Open.** Common-mode mu with an ideal vss at ff_cold (0.930) and with the
+vss return at the slow, hot crossing (0.932) stay below 1, and the 6 GHz drop
+is met with no margin. Most of what is left of s1 to vss lies in the tails:
+with Metal2 under its own band alone, which the stripes' current does not
+allow with two bands, s1 to vss was 116.5 fF. The next step is four bands a
+tail (source, drain, source, drain from the vss line up), so that no stripe
+runs more than a quarter of its length on Metal1 alone and needs no Metal2
+beside the other net's, with the upper source band reaching the vss line
+through TopVia1 and the lower drain band joined to the upper one by Metal4
+over its own stripes.
