@@ -91,7 +91,14 @@ The same edited decks show which capacitance sets the rows. With the
 source-to-vss wiring of the pair bars' drawing scaled by 0.75 (s1 to vss
 about 115 fF), common-mode mu is 0.996 at ff_cold and 0.967 at the crossing.
 Scaling the source-to-drain wiring by 0.7 gives 0.958 and 0.971. Both
-together are needed. The figures of attempts 1 and 2 come from `signoff sim
+together are needed.
+
+On the pair bars' drawing the other rows stay met. The noise figure at 6 GHz
+is 3.04 to 5.04 dB at the five corners (`signoff sim signoff/taper_amp.toml
+noise --samples 0`), Scd21 at 6 GHz is at most -44.7 dB over 30 samples at tt
+(`signoff sim signoff/taper_amp.toml sparam --corner tt --samples 30`), where
+common-mode mu holds 1.00045, and the model's Sdd21 error is 0.34 dB at tt
+(`signoff sim signoff/taper_amp.toml model --corner tt --samples 0`). The figures of attempts 1 and 2 come from `signoff sim
 signoff/taper_amp.toml sparam sparam_vss --samples 0 --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim
 signoff/taper_amp_crossing.toml sparam sparam_vss --samples 0` on the
