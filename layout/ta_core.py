@@ -416,31 +416,19 @@ def mos_multi(name, x, y, gate_side, source_to, fingers=None):
     return geometry, plate
 
 
-def mos_banded(name, x, y, current, fingers=None, drain_top=True, label="", net=("", "vss"), lean=False):
+def mos_banded(name, x, y, current, fingers=None, drain_top=True, label="", net=("", "vss")):
     # NMOS carrying mA: gate bar below the Activ. Every stripe gets Metal1
-    # at 0.26 um, and two bands across the device take the drains (one
-    # half) and the sources (the other half) up through Via2 on their own
-    # stripes. A stripe then carries only what its far half collects.
-    # Without lean, every stripe has Metal2 along its length and both bands
-    # are Metal3 to Metal5. With lean, for the tails, a stripe has Metal2
-    # under its own band and only as far into the other band as its current
-    # needs, each band has Metal3 only as a pad on its own stripes, the
-    # drain band is Metal4 and Metal5 and the source band Metal5 over
-    # Metal4 pads: full stripes and bands over the other net's stripes gave
-    # each common source twice its capacitance to vss.
+    # at 0.26 um and Metal2 along its length, and two bands of Metal3 to
+    # Metal5 across the device take the drains (one half) and the sources
+    # (the other half) up through Via2 on their own stripes. A stripe then
+    # carries only what its far half collects.
     # Returns the geometry and the drain and source bands (x1, y1, x2, y2, cuts).
     geometry = mos_geometry(name, fingers)
     finger, length = geometry["finger"], geometry["length"]
     pcell, w, l, ng, count = DEVICES[name]
     place((pcell, f"{finger * geometry['ng']:g}u", l, geometry["ng"], 1), x, y)
     top_y = y + finger
-
-    # poly bar and Metal1 gate bar, below
-    bar = (y - 0.18, y - 0.56)
-    gates = geometry["gates"]
-    rect(POLY, x + gates[0] - length / 2 - 0.1, bar[0], x + gates[-1] + length / 2 + 0.1, bar[1])
-    for gate in gates:
-        rect(CONT, x + gate - 0.08, y - 0.45, x + gate + 0.08, y - 0.29)
+    gate_below(geometry, x, y)
 
     middle = y + finger / 2
     lower, upper = (y, middle - 0.13), (middle + 0.13, top_y)
@@ -450,37 +438,16 @@ def mos_banded(name, x, y, current, fingers=None, drain_top=True, label="", net=
 
     # an inner stripe carries two fingers, collected evenly along it
     per_stripe = 2 * current / geometry["ng"]
-    density = per_stripe / finger                        # mA per um
-    run = int(90 * 0.26 * LIMITS["Metal1"] / density) / 100 if lean else 0.0   # Metal1 alone at the far end, 10 nm grid
-    via1, via2, pads = [], [], {"drain": [], "source": []}
+    via1, via2 = [], []
     for k, stripe in enumerate(stripes):
         centre = x + stripe
-        part = "source" if k % 2 == 0 else "drain"
-        band = source_band if part == "source" else drain_band
-        rect(METAL[1], centre - 0.13, y, centre + 0.13, top_y)
-        if band[0] == y:
-            metal2 = (y, max(band[1], top_y - run))
-        else:
-            metal2 = (min(band[0], y + run), top_y)
-        rect(METAL[2], centre - 0.13, metal2[0], centre + 0.13, metal2[1])
-        via1.append(fill(VIA[1], centre - 0.095, metal2[0] + 0.05, centre + 0.095, metal2[1] - 0.05))
+        band = source_band if k % 2 == 0 else drain_band
+        for level in (1, 2):
+            rect(METAL[level], centre - 0.13, y, centre + 0.13, top_y)
+        via1.append(fill(VIA[1], centre - 0.095, y + 0.05, centre + 0.095, top_y - 0.05))
         via2.append(fill(VIA[2], centre - 0.095, band[0] + 0.06, centre + 0.095, band[1] - 0.06))
-        if lean:
-            levels = (3,) if part == "drain" else (3, 4)
-            for level in levels:
-                rect(METAL[level], centre - 0.13, band[0], centre + 0.13, band[1])
-            pads[part].append(min(fill(VIA[level], centre - 0.095, band[0] + 0.06, centre + 0.095, band[1] - 0.06)
-                                  for level in (3, 4)[:len(levels)]))
     bands = []
-    for part, band in (("drain", drain_band), ("source", source_band)):
-        if lean:
-            levels = (4, 5) if part == "drain" else (5,)
-            for level in levels:
-                rect(METAL[level], x1, band[0], x2, band[1])
-            if part == "drain":
-                fill(VIA[4], x1 + 0.06, band[0] + 0.06, x2 - 0.06, band[1] - 0.06)
-            bands.append((x1, band[0], x2, band[1], sum(pads[part])))
-            continue
+    for band in (drain_band, source_band):
         for level in (3, 4, 5):
             rect(METAL[level], x1, band[0], x2, band[1])
         cuts = [fill(VIA[level], x1 + 0.06, band[0] + 0.06, x2 - 0.06, band[1] - 0.06) for level in (3, 4)]
@@ -492,12 +459,109 @@ def mos_banded(name, x, y, current, fingers=None, drain_top=True, label="", net=
     assert STRIPE_MOS in sizes, f"{name}: PCell stripes {sizes}, STRIPE_MOS {STRIPE_MOS}"
     for part, net_name in (("drain", net[0]), ("source", net[1])):
         record(f"{label} {part} stripe", net_name, ["Metal1", "Metal2"], width=0.26, current=per_stripe * beyond)
-        if lean:
-            record(f"{label} {part} stripe end", net_name, ["Metal1"], width=0.26, current=density * run)
-            record(f"{label} {part} stripe pad, Via3", net_name, ["Via3"], cuts=min(pads[part]), current=per_stripe)
         record(f"{label} {part} stripe, Via1", net_name, ["Via1"], cuts=min(via1), current=per_stripe)
         record(f"{label} {part} stripe, Via2", net_name, ["Via2"], cuts=min(via2), current=per_stripe)
     return geometry, bands
+
+
+def gate_below(geometry, x, y):
+    # poly bar and Metal1 gate bar, below the Activ
+    length, gates = geometry["length"], geometry["gates"]
+    rect(POLY, x + gates[0] - length / 2 - 0.1, y - 0.18, x + gates[-1] + length / 2 + 0.1, y - 0.56)
+    for gate in gates:
+        rect(CONT, x + gate - 0.08, y - 0.45, x + gate + 0.08, y - 0.29)
+
+
+# Tail bands, from the vss line up, as fractions of the finger: sources,
+# drains, sources, drains. Two bands a net let every stripe carry Metal2
+# only under its own bands, and no stripe carries on Metal1 alone what more
+# than a quarter of the finger collects. The lower drain band is no band across the
+# device, only a Metal3 and Metal4 strap over each drain stripe up to the
+# upper one, under the upper source band's Metal5. With two bands, Metal2
+# beside the other net's over half the finger and a drain band across the
+# device gave each common source twice its capacitance to vss.
+# band          from    to
+TAIL_BANDS = {
+    "source":  ((0.000, 0.200), (0.580, 0.748)),
+    "drain":   ((0.200, 0.380), (0.812, 1.000)),
+}
+
+
+def mos_tail(name, x, y, current, fingers=None, label="", net=("", "vss")):
+    # Tail NMOS with four bands (TAIL_BANDS). Returns the geometry, the
+    # upper drain band (x1, y1, x2, y2) and the two source bands.
+    geometry = mos_geometry(name, fingers)
+    finger = geometry["finger"]
+    pcell, w, l, ng, count = DEVICES[name]
+    place((pcell, f"{finger * geometry['ng']:g}u", l, geometry["ng"], 1), x, y)
+    top_y = y + finger
+    gate_below(geometry, x, y)
+    bands = {part: [(round(y + a * finger, 2), round(y + b * finger, 2)) for a, b in spans]
+             for part, spans in TAIL_BANDS.items()}
+    (a0, a1), (c0, c1) = bands["source"]
+    (b0, b1), (d0, d1) = bands["drain"]
+    stripes = geometry["stripes"]
+    x1, x2 = x + stripes[0] - 0.13, x + stripes[-1] + 0.13
+
+    # An inner stripe carries two fingers, collected evenly along it; a
+    # stripe between two of its bands splits at the middle.
+    per_stripe = 2 * current / geometry["ng"]
+    density = per_stripe / finger
+    share = {"source": max((a1 + c0) / 2 - y, top_y - (a1 + c0) / 2) / finger,
+             "drain":  max((b1 + d0) / 2 - y, top_y - (b1 + d0) / 2) / finger}
+    alone = {"source": max(top_y - c1, (c0 - a1) / 2), "drain": max(b0 - y, (d0 - b1) / 2)}
+    # Metal1 is widened to 0.26 um only under its own bands and where the
+    # current it carries alone is beyond the kit's 0.16 um stripe: the wide
+    # stripes side by side were half the common source's capacitance to vss.
+    narrow = int(90 * STRIPE_MOS * LIMITS["Metal1"] / density) / 100
+    wide = {}
+    for part, ((p0, p1), (q0, q1)) in bands.items():
+        split = (p1 + q0) / 2
+        pieces = [(p0, p1), (q0, q1), (p1, split - narrow), (split + narrow, q0)]
+        pieces += [(q1, top_y - narrow)] if q1 < top_y else []
+        pieces += [(y + narrow, p0)] if p0 > y else []
+        wide[part] = [(low, high) for low, high in pieces if high - low > 0.01]
+    cuts = {key: [] for key in ("via1", "via2", "via3", "strap")}
+    for k, stripe in enumerate(stripes):
+        centre = x + stripe
+        part = "source" if k % 2 == 0 else "drain"
+        for low, high in wide[part]:
+            rect(METAL[1], centre - 0.13, low, centre + 0.13, high)
+        for low, high in bands[part]:
+            rect(METAL[2], centre - 0.13, low, centre + 0.13, high)
+            cuts["via1"].append(fill(VIA[1], centre - 0.095, low + 0.05, centre + 0.095, high - 0.05))
+            cuts["via2"].append(fill(VIA[2], centre - 0.095, low + 0.06, centre + 0.095, high - 0.06))
+            if part == "source":
+                for level in (3, 4):
+                    rect(METAL[level], centre - 0.13, low, centre + 0.13, high)
+                via = [fill(VIA[level], centre - 0.095, low + 0.06, centre + 0.095, high - 0.06) for level in (3, 4)]
+                cuts["via3"].append(min(via))
+        if part == "drain":
+            # strap from the lower band into the upper one
+            for level in (3, 4):
+                rect(METAL[level], centre - 0.13, b0, centre + 0.13, d0)
+            cuts["strap"].append(fill(VIA[3], centre - 0.095, b0 + 0.06, centre + 0.095, b1 - 0.06))
+
+    # source bands on Metal5, the upper drain band Metal3 to Metal5
+    for low, high in bands["source"]:
+        rect(METAL[5], x1, low, x2, high)
+    for level in (3, 4, 5):
+        rect(METAL[level], x1, d0, x2, d1)
+    drain_cuts = min(fill(VIA[level], x1 + 0.06, d0 + 0.06, x2 - 0.06, d1 - 0.06) for level in (3, 4))
+
+    assert STRIPE_MOS in pcell_stripes(pcell, f"{finger * geometry['ng']:g}u", False)
+    for part, net_name in (("drain", net[0]), ("source", net[1])):
+        record(f"{label} {part} stripe", net_name, ["Metal1", "Metal2"], width=0.26, current=per_stripe * share[part])
+        record(f"{label} {part} stripe, Metal1 alone", net_name, ["Metal1"], width=0.26, current=density * alone[part])
+        record(f"{label} {part} stripe, Metal1 at the kit's width", net_name, ["Metal1"], width=STRIPE_MOS,
+               current=density * narrow)
+        record(f"{label} {part} stripe, Via1", net_name, ["Via1"], cuts=min(cuts["via1"]), current=per_stripe * share[part])
+        record(f"{label} {part} stripe, Via2", net_name, ["Via2"], cuts=min(cuts["via2"]), current=per_stripe * share[part])
+    record(f"{label} source pads, Via3 and Via4", net[1], ["Via3"], cuts=min(cuts["via3"]), current=per_stripe * share["source"])
+    record(f"{label} drain strap", net[0], ["Metal3", "Metal4"], width=0.26, current=per_stripe * share["drain"])
+    record(f"{label} drain strap, Via3", net[0], ["Via3"], cuts=min(cuts["strap"]), current=per_stripe * share["drain"])
+    record(f"{label} drain band, Via3 and Via4", net[0], ["Via3"], cuts=drain_cuts, current=current)
+    return geometry, (x1, d0, x2, d1), [(x1, low, x2, high) for low, high in bands["source"]]
 
 
 def mos_small(name, x, y, side, rail, drain_level):
@@ -732,7 +796,8 @@ for stage in COLLECTOR_Y:
     collector_span[stage] = [(x1 + x2) / 2 - reach, (x1 + x2) / 2 + reach]
 tail_finger = max(mos_geometry(name)["finger"] for name in ("tail1", "tail2", "tail3", "input"))
 rail = (TAIL_Y + tail_finger + 0.3, TAIL_Y + tail_finger + 2.3)   # substrate tie, Metal1 and Metal2
-vss_bus = (TAIL_Y - 3.2, TAIL_Y + 2.3)                            # TopMetal1
+# TopMetal1, up to the tails' upper drain band over their upper source band
+vss_bus = (TAIL_Y - 3.2, TAIL_Y + round(TAIL_BANDS["drain"][1][0] * tail_finger, 2))
 input_band = None
 for token in TAIL_ORDER.split():
     if token == "in":
@@ -754,14 +819,14 @@ for token in TAIL_ORDER.split():
             assert DEVICES[name][3] % 2 == 0, f"{name}: an odd tail is split in halves, ng must be even"
         current = TAIL_UNIT_MA / 2 if half else TAIL_UNIT_MA
         what = f"Stage {stage} tail" + (" half" if half else "")
-        geometry, bands = mos_banded(name, x, TAIL_Y, current, DEVICES[name][3] // 2 if half else None,
-                                     label=what, net=(f"s{stage}", "vss"), lean=True)
-        (dx1, dy1, dx2, dy2, dcuts), (sx1, sy1, sx2, sy2, scuts) = bands
+        geometry, (dx1, dy1, dx2, dy2), sources = mos_tail(name, x, TAIL_Y, current,
+                                                          DEVICES[name][3] // 2 if half else None,
+                                                          label=what, net=(f"s{stage}", "vss"))
 
-        # sources down to the vss line
-        cuts = fill_top(sx1 + TV1_BELOW, sy1 + TV1_BELOW, sx2 - TV1_BELOW, min(sy2 - TV1_BELOW, vss_bus[1] - TV1_ABOVE))
-        record(f"{what} source band, TopVia1", "vss", ["TopVia1"], cuts=cuts, current=current)
-        record(f"{what} bands, Via3 and Via4", f"s{stage}", ["Via3"], cuts=min(dcuts, scuts), current=current)
+        # both source bands up to the vss line, each able to take the lot
+        cuts = [fill_top(sx1 + TV1_BELOW, sy1 + TV1_BELOW, sx2 - TV1_BELOW, min(sy2 - TV1_BELOW, vss_bus[1] - TV1_ABOVE))
+                for sx1, sy1, sx2, sy2 in sources]
+        record(f"{what} source band, TopVia1", "vss", ["TopVia1"], cuts=min(cuts), current=current)
 
         # drains: riser of Metal3 to Metal5 up to the collector, a wider
         # Metal5 pad under it for the TopVia1 cuts

@@ -74,51 +74,60 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 3 swap bridge | d3n | TopMetal2 | 5.84 |  | 2 | 4.60 | 93.44 | 5 |
 | Stage 3 swap bridge, TopVia2 | d3n | TopVia2 |  | 2 | 4 | 4.60 | 20.00 | 23 |
 | Stage 3 trunk | s3 | TopMetal1 | 1.64 |  | 1 | 9.20 | 24.60 | 37 |
-| Stage 1 tail drain stripe | s1 | Metal1+Metal2 | 0.26 |  | 4 | 0.48 | 0.78 | 62 |
-| Stage 1 tail drain stripe end | s1 | Metal1 | 0.26 |  | 4 | 0.23 | 0.26 | 90 |
-| Stage 1 tail drain stripe pad, Via3 | s1 | Via3 |  | 5 | 4 | 0.92 | 2.00 | 46 |
-| Stage 1 tail drain stripe, Via1 | s1 | Via1 |  | 8 | 4 | 0.92 | 3.20 | 29 |
-| Stage 1 tail drain stripe, Via2 | s1 | Via2 |  | 5 | 4 | 0.92 | 2.00 | 46 |
-| Stage 1 tail source stripe | vss | Metal1+Metal2 | 0.26 |  | 4 | 0.48 | 0.78 | 62 |
-| Stage 1 tail source stripe end | vss | Metal1 | 0.26 |  | 4 | 0.23 | 0.26 | 90 |
-| Stage 1 tail source stripe pad, Via3 | vss | Via3 |  | 5 | 4 | 0.92 | 2.00 | 46 |
-| Stage 1 tail source stripe, Via1 | vss | Via1 |  | 8 | 4 | 0.92 | 3.20 | 29 |
-| Stage 1 tail source stripe, Via2 | vss | Via2 |  | 5 | 4 | 0.92 | 2.00 | 46 |
-| Stage 1 tail source band, TopVia1 | vss | TopVia1 |  | 24 | 4 | 9.20 | 33.60 | 27 |
-| Stage 1 tail bands, Via3 and Via4 | s1 | Via3 |  | 50 | 4 | 9.20 | 20.00 | 46 |
-| Stage 1 tail drain band | s1 | Metal3+Metal4+Metal5 | 2.37 |  | 4 | 3.72 | 14.22 | 26 |
+| Stage 1 tail drain stripe | s1 | Metal1+Metal2 | 0.26 |  | 4 | 0.55 | 0.78 | 70 |
+| Stage 1 tail drain stripe, Metal1 alone | s1 | Metal1 | 0.26 |  | 4 | 0.20 | 0.26 | 76 |
+| Stage 1 tail drain stripe, Metal1 at the kit's width | s1 | Metal1 | 0.16 |  | 4 | 0.14 | 0.16 | 90 |
+| Stage 1 tail drain stripe, Via1 | s1 | Via1 |  | 2 | 4 | 0.55 | 0.80 | 69 |
+| Stage 1 tail drain stripe, Via2 | s1 | Via2 |  | 2 | 4 | 0.55 | 0.80 | 69 |
+| Stage 1 tail source stripe | vss | Metal1+Metal2 | 0.26 |  | 4 | 0.56 | 0.78 | 72 |
+| Stage 1 tail source stripe, Metal1 alone | vss | Metal1 | 0.26 |  | 4 | 0.23 | 0.26 | 89 |
+| Stage 1 tail source stripe, Metal1 at the kit's width | vss | Metal1 | 0.16 |  | 4 | 0.14 | 0.16 | 90 |
+| Stage 1 tail source stripe, Via1 | vss | Via1 |  | 2 | 4 | 0.56 | 0.80 | 70 |
+| Stage 1 tail source stripe, Via2 | vss | Via2 |  | 2 | 4 | 0.56 | 0.80 | 70 |
+| Stage 1 tail source pads, Via3 and Via4 | vss | Via3 |  | 2 | 4 | 0.56 | 0.80 | 70 |
+| Stage 1 tail drain strap | s1 | Metal3+Metal4 | 0.26 |  | 4 | 0.55 | 1.04 | 53 |
+| Stage 1 tail drain strap, Via3 | s1 | Via3 |  | 2 | 4 | 0.55 | 0.80 | 69 |
+| Stage 1 tail drain band, Via3 and Via4 | s1 | Via3 |  | 44 | 4 | 9.20 | 17.60 | 52 |
+| Stage 1 tail source band, TopVia1 | vss | TopVia1 |  | 12 | 4 | 9.20 | 16.80 | 55 |
+| Stage 1 tail drain band | s1 | Metal3+Metal4+Metal5 | 0.94 |  | 4 | 3.72 | 5.64 | 66 |
 | Stage 1 tail riser | s1 | Metal3+Metal4+Metal5 | 2.00 |  | 4 | 9.20 | 12.00 | 77 |
 | Stage 1 tail riser, Via3 and Via4 | s1 | Via3 |  | 48 | 4 | 9.20 | 19.20 | 48 |
 | Stage 1 tail riser, TopVia1 | s1 | TopVia1 |  | 8 | 4 | 9.20 | 11.20 | 82 |
-| Stage 2 tail drain stripe | s2 | Metal1+Metal2 | 0.26 |  | 2 | 0.48 | 0.78 | 62 |
-| Stage 2 tail drain stripe end | s2 | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 90 |
-| Stage 2 tail drain stripe pad, Via3 | s2 | Via3 |  | 5 | 2 | 0.92 | 2.00 | 46 |
-| Stage 2 tail drain stripe, Via1 | s2 | Via1 |  | 8 | 2 | 0.92 | 3.20 | 29 |
-| Stage 2 tail drain stripe, Via2 | s2 | Via2 |  | 5 | 2 | 0.92 | 2.00 | 46 |
-| Stage 2 tail source stripe | vss | Metal1+Metal2 | 0.26 |  | 2 | 0.48 | 0.78 | 62 |
-| Stage 2 tail source stripe end | vss | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 90 |
-| Stage 2 tail source stripe pad, Via3 | vss | Via3 |  | 5 | 2 | 0.92 | 2.00 | 46 |
-| Stage 2 tail source stripe, Via1 | vss | Via1 |  | 8 | 2 | 0.92 | 3.20 | 29 |
-| Stage 2 tail source stripe, Via2 | vss | Via2 |  | 5 | 2 | 0.92 | 2.00 | 46 |
-| Stage 2 tail source band, TopVia1 | vss | TopVia1 |  | 24 | 2 | 9.20 | 33.60 | 27 |
-| Stage 2 tail bands, Via3 and Via4 | s2 | Via3 |  | 50 | 2 | 9.20 | 20.00 | 46 |
-| Stage 2 tail drain band | s2 | Metal3+Metal4+Metal5 | 2.37 |  | 2 | 3.72 | 14.22 | 26 |
+| Stage 2 tail drain stripe | s2 | Metal1+Metal2 | 0.26 |  | 2 | 0.55 | 0.78 | 70 |
+| Stage 2 tail drain stripe, Metal1 alone | s2 | Metal1 | 0.26 |  | 2 | 0.20 | 0.26 | 76 |
+| Stage 2 tail drain stripe, Metal1 at the kit's width | s2 | Metal1 | 0.16 |  | 2 | 0.14 | 0.16 | 90 |
+| Stage 2 tail drain stripe, Via1 | s2 | Via1 |  | 2 | 2 | 0.55 | 0.80 | 69 |
+| Stage 2 tail drain stripe, Via2 | s2 | Via2 |  | 2 | 2 | 0.55 | 0.80 | 69 |
+| Stage 2 tail source stripe | vss | Metal1+Metal2 | 0.26 |  | 2 | 0.56 | 0.78 | 72 |
+| Stage 2 tail source stripe, Metal1 alone | vss | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 89 |
+| Stage 2 tail source stripe, Metal1 at the kit's width | vss | Metal1 | 0.16 |  | 2 | 0.14 | 0.16 | 90 |
+| Stage 2 tail source stripe, Via1 | vss | Via1 |  | 2 | 2 | 0.56 | 0.80 | 70 |
+| Stage 2 tail source stripe, Via2 | vss | Via2 |  | 2 | 2 | 0.56 | 0.80 | 70 |
+| Stage 2 tail source pads, Via3 and Via4 | vss | Via3 |  | 2 | 2 | 0.56 | 0.80 | 70 |
+| Stage 2 tail drain strap | s2 | Metal3+Metal4 | 0.26 |  | 2 | 0.55 | 1.04 | 53 |
+| Stage 2 tail drain strap, Via3 | s2 | Via3 |  | 2 | 2 | 0.55 | 0.80 | 69 |
+| Stage 2 tail drain band, Via3 and Via4 | s2 | Via3 |  | 44 | 2 | 9.20 | 17.60 | 52 |
+| Stage 2 tail source band, TopVia1 | vss | TopVia1 |  | 12 | 2 | 9.20 | 16.80 | 55 |
+| Stage 2 tail drain band | s2 | Metal3+Metal4+Metal5 | 0.94 |  | 2 | 3.72 | 5.64 | 66 |
 | Stage 2 tail riser | s2 | Metal3+Metal4+Metal5 | 2.00 |  | 2 | 9.20 | 12.00 | 77 |
 | Stage 2 tail riser, Via3 and Via4 | s2 | Via3 |  | 80 | 2 | 9.20 | 32.00 | 29 |
 | Stage 2 tail riser, TopVia1 | s2 | TopVia1 |  | 8 | 2 | 9.20 | 11.20 | 82 |
-| Stage 3 tail half drain stripe | s3 | Metal1+Metal2 | 0.26 |  | 2 | 0.48 | 0.78 | 62 |
-| Stage 3 tail half drain stripe end | s3 | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 90 |
-| Stage 3 tail half drain stripe pad, Via3 | s3 | Via3 |  | 5 | 2 | 0.92 | 2.00 | 46 |
-| Stage 3 tail half drain stripe, Via1 | s3 | Via1 |  | 8 | 2 | 0.92 | 3.20 | 29 |
-| Stage 3 tail half drain stripe, Via2 | s3 | Via2 |  | 5 | 2 | 0.92 | 2.00 | 46 |
-| Stage 3 tail half source stripe | vss | Metal1+Metal2 | 0.26 |  | 2 | 0.48 | 0.78 | 62 |
-| Stage 3 tail half source stripe end | vss | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 90 |
-| Stage 3 tail half source stripe pad, Via3 | vss | Via3 |  | 5 | 2 | 0.92 | 2.00 | 46 |
-| Stage 3 tail half source stripe, Via1 | vss | Via1 |  | 8 | 2 | 0.92 | 3.20 | 29 |
-| Stage 3 tail half source stripe, Via2 | vss | Via2 |  | 5 | 2 | 0.92 | 2.00 | 46 |
-| Stage 3 tail half source band, TopVia1 | vss | TopVia1 |  | 12 | 2 | 4.60 | 16.80 | 27 |
-| Stage 3 tail half bands, Via3 and Via4 | s3 | Via3 |  | 25 | 2 | 4.60 | 10.00 | 46 |
-| Stage 3 tail half drain band | s3 | Metal3+Metal4+Metal5 | 2.37 |  | 2 | 1.87 | 14.22 | 13 |
+| Stage 3 tail half drain stripe | s3 | Metal1+Metal2 | 0.26 |  | 2 | 0.55 | 0.78 | 70 |
+| Stage 3 tail half drain stripe, Metal1 alone | s3 | Metal1 | 0.26 |  | 2 | 0.20 | 0.26 | 76 |
+| Stage 3 tail half drain stripe, Metal1 at the kit's width | s3 | Metal1 | 0.16 |  | 2 | 0.14 | 0.16 | 90 |
+| Stage 3 tail half drain stripe, Via1 | s3 | Via1 |  | 2 | 2 | 0.55 | 0.80 | 69 |
+| Stage 3 tail half drain stripe, Via2 | s3 | Via2 |  | 2 | 2 | 0.55 | 0.80 | 69 |
+| Stage 3 tail half source stripe | vss | Metal1+Metal2 | 0.26 |  | 2 | 0.56 | 0.78 | 72 |
+| Stage 3 tail half source stripe, Metal1 alone | vss | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 89 |
+| Stage 3 tail half source stripe, Metal1 at the kit's width | vss | Metal1 | 0.16 |  | 2 | 0.14 | 0.16 | 90 |
+| Stage 3 tail half source stripe, Via1 | vss | Via1 |  | 2 | 2 | 0.56 | 0.80 | 70 |
+| Stage 3 tail half source stripe, Via2 | vss | Via2 |  | 2 | 2 | 0.56 | 0.80 | 70 |
+| Stage 3 tail half source pads, Via3 and Via4 | vss | Via3 |  | 2 | 2 | 0.56 | 0.80 | 70 |
+| Stage 3 tail half drain strap | s3 | Metal3+Metal4 | 0.26 |  | 2 | 0.55 | 1.04 | 53 |
+| Stage 3 tail half drain strap, Via3 | s3 | Via3 |  | 2 | 2 | 0.55 | 0.80 | 69 |
+| Stage 3 tail half drain band, Via3 and Via4 | s3 | Via3 |  | 22 | 2 | 4.60 | 8.80 | 52 |
+| Stage 3 tail half source band, TopVia1 | vss | TopVia1 |  | 6 | 2 | 4.60 | 8.40 | 55 |
+| Stage 3 tail half drain band | s3 | Metal3+Metal4+Metal5 | 0.94 |  | 2 | 1.87 | 5.64 | 33 |
 | Stage 3 tail half riser | s3 | Metal3+Metal4+Metal5 | 1.00 |  | 2 | 4.60 | 6.00 | 77 |
 | Stage 3 tail half riser, Via3 and Via4 | s3 | Via3 |  | 54 | 2 | 4.60 | 21.60 | 21 |
 | Stage 3 tail half riser, TopVia1 | s3 | TopVia1 |  | 4 | 2 | 4.60 | 5.60 | 82 |
@@ -133,7 +142,7 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 3 collector | s3 | TopMetal1 | 2.00 |  | 1 | 9.20 | 30.00 | 31 |
 | Stage 2 collector | s2 | TopMetal1 | 2.00 |  | 1 | 9.20 | 30.00 | 31 |
 | Stage 1 collector | s1 | TopMetal1 | 2.00 |  | 1 | 18.41 | 30.00 | 61 |
-| vss line | vss | TopMetal1 | 5.50 |  | 1 | 67.63 | 82.50 | 82 |
+| vss line | vss | TopMetal1 | 7.26 |  | 1 | 67.63 | 108.90 | 62 |
 | Mirror copy source stripe | input | Metal1 | 0.28 |  | 1 | 0.26 | 0.28 | 92 |
 | Mirror copy source stripe, Via1 and Via2 | input | Via1 |  | 2 | 1 | 0.46 | 0.80 | 57 |
 | Mirror copy source bar | input | Metal3+Metal4 | 0.88 |  | 1 | 2.29 | 3.52 | 65 |
