@@ -87,6 +87,8 @@ Four attempts are recorded, with these figures on the extracted core.
    5.00 um against 0.80, 1.84 and 3.90 um) gave the best pair, 0.9325 at
    ff_cold and 0.966 at the crossing. The ideal-vss resonance near 18 GHz at
    ff_cold lies above the dampers' reach, so no length holds both rows.
+   Damped padding pairs at the drain line's ends or the gate line's ends,
+   tried in edited ff_cold decks of the same drawing, reach 0.96 at most.
 4. Four bands (c571e02). Each tail has four bands, from the vss line up
    sources, drains, sources, drains, at 0 to 20%, 20 to 38%, 58 to 75% and
    81 to 100% of the finger. A stripe carries Metal2 only under its own two
