@@ -32,6 +32,7 @@ DEVICES = {
     "tail2":      ("nmos",   "100u",  "0.13u", 20,  2),
     "tail3":      ("nmos",   "100u",  "0.13u", 20,  1),
     "decouple":   ("cmim",   "57.7u", "57.7u", 1,   1),
+    "damper":     ("rppd",   "20u",   "0.5u",  1,   1),
     "reference1": ("rfnmos", "4u",    "0.13u", 2,   1),
     "reference2": ("rfnmos", "4u",    "0.13u", 2,   8),
     "resistor":   ("rppd",   "1u",    "2.0u",  1,   1),
@@ -476,7 +477,7 @@ def gate_below(geometry, x, y):
 # drains, sources, drains. Two bands a net let every stripe carry Metal2
 # only under its own bands, and no stripe carries on Metal1 alone what more
 # than a quarter of the finger collects. The lower drain band is no band across the
-# device, only a Metal3 and Metal4 strap over each drain stripe up to the
+# device, only a Metal3 strap over each drain stripe up to the
 # upper one, under the upper source band's Metal5. With two bands, Metal2
 # beside the other net's over half the finger and a drain band across the
 # device gave each common source twice its capacitance to vss.
@@ -485,6 +486,7 @@ TAIL_BANDS = {
     "source":  ((0.000, 0.200), (0.580, 0.748)),
     "drain":   ((0.200, 0.380), (0.812, 1.000)),
 }
+STRAP = 0.28                           # drain strap, Metal3 alone
 
 
 def mos_tail(name, x, y, current, fingers=None, label="", net=("", "vss")):
@@ -521,7 +523,7 @@ def mos_tail(name, x, y, current, fingers=None, label="", net=("", "vss")):
         pieces += [(q1, top_y - narrow)] if q1 < top_y else []
         pieces += [(y + narrow, p0)] if p0 > y else []
         wide[part] = [(low, high) for low, high in pieces if high - low > 0.01]
-    cuts = {key: [] for key in ("via1", "via2", "via3", "strap")}
+    cuts = {key: [] for key in ("via1", "via2", "via3")}
     for k, stripe in enumerate(stripes):
         centre = x + stripe
         part = "source" if k % 2 == 0 else "drain"
@@ -537,10 +539,10 @@ def mos_tail(name, x, y, current, fingers=None, label="", net=("", "vss")):
                 via = [fill(VIA[level], centre - 0.095, low + 0.06, centre + 0.095, high - 0.06) for level in (3, 4)]
                 cuts["via3"].append(min(via))
         if part == "drain":
-            # strap from the lower band into the upper one
-            for level in (3, 4):
-                rect(METAL[level], centre - 0.13, b0, centre + 0.13, d0)
-            cuts["strap"].append(fill(VIA[3], centre - 0.095, b0 + 0.06, centre + 0.095, b1 - 0.06))
+            # Strap from the lower band into the upper one, on Metal3 alone:
+            # a Metal4 strap beside the upper source band's pads was about
+            # 3 fF a tail of common source to vss.
+            rect(METAL[3], centre - STRAP / 2, b0, centre + STRAP / 2, d0)
 
     # source bands on Metal5, the upper drain band Metal3 to Metal5
     for low, high in bands["source"]:
@@ -558,8 +560,7 @@ def mos_tail(name, x, y, current, fingers=None, label="", net=("", "vss")):
         record(f"{label} {part} stripe, Via1", net_name, ["Via1"], cuts=min(cuts["via1"]), current=per_stripe * share[part])
         record(f"{label} {part} stripe, Via2", net_name, ["Via2"], cuts=min(cuts["via2"]), current=per_stripe * share[part])
     record(f"{label} source pads, Via3 and Via4", net[1], ["Via3"], cuts=min(cuts["via3"]), current=per_stripe * share["source"])
-    record(f"{label} drain strap", net[0], ["Metal3", "Metal4"], width=0.26, current=per_stripe * share["drain"])
-    record(f"{label} drain strap, Via3", net[0], ["Via3"], cuts=min(cuts["strap"]), current=per_stripe * share["drain"])
+    record(f"{label} drain strap", net[0], ["Metal3"], width=STRAP, current=per_stripe * share["drain"])
     record(f"{label} drain band, Via3 and Via4", net[0], ["Via3"], cuts=drain_cuts, current=current)
     return geometry, (x1, d0, x2, d1), [(x1, low, x2, high) for low, high in bands["source"]]
 
@@ -1028,7 +1029,7 @@ for x, y, net, width, current, name in stubs_m5:
         record(f"{name}, Via4 to the track", net, ["Via4"], cuts=cuts, current=current)
 
 # ------------------------------------------------------------------------------
-# Tail gate decoupling MIM, east of the tail row
+# Tail gate decoupling MIM and its damper, east of the tail row
 # ------------------------------------------------------------------------------
 
 # The MIM lies over the channel's east end, where only DC nets run, and
@@ -1048,14 +1049,20 @@ for level in range(1, 5):
 fill(TOP_VIA, pad[0] + 0.42, pad[1] + 0.42, pad[2] - 0.42, pad[3] - 0.42, size=0.42, pitch=0.84)
 rect(TOP_METAL, pad[0], pad[1], mim_x + 2.0, pad[3])
 
-# bottom plate: tail vss rail east under the plate, stacked to Metal5
-rect(METAL[1], tail_end - 0.1, rail[0], mim_x + 4.0, rail[1])
+# bottom plate: through the damper to the tail vss rail, which runs east
+# under the plate; the damper's upper head is stacked to the plate's Metal5
+width = value(DEVICES["damper"][1])
+damper_x, damper_y = mim_x + 4.5, rail[1] + 1.0
+rect(METAL[1], tail_end - 0.1, rail[0], damper_x + width, rail[1])
 rect(METAL[2], tail_end - 0.1, rail[0] + 0.1, mim_x + 4.0, rail[1] - 0.1)
 fill(VIA[1], tail_end + 0.1, rail[0] + 0.16, mim_x + 3.94, rail[1] - 0.16)
-for level in (3, 4):
-    rect(METAL[level], mim_x - 0.4, rail[0] + 0.1, mim_x + 4.0, rail[1] - 0.1)
-for level in (2, 3, 4):
-    fill(VIA[level], mim_x - 0.34, rail[0] + 0.16, mim_x + 3.94, rail[1] - 0.16)
+place("damper", damper_x, damper_y)
+rect(METAL[1], damper_x + 0.02, rail[1] - 0.1, damper_x + width - 0.02, damper_y - 0.13)
+head = damper_y + value(DEVICES["damper"][2]) + 0.13
+plate = (damper_x + 0.02, head, damper_x + width - 0.02, head + 1.2)
+for level in (1, 2, 3, 4):
+    rect(METAL[level], *plate)
+    fill(VIA[level], plate[0] + 0.06, plate[1] + 0.5, plate[2] - 0.06, plate[3] - 0.06)
 
 # ------------------------------------------------------------------------------
 # PMOS band: mirror and feeds, start-up and enable PMOS

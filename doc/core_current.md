@@ -85,8 +85,7 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 1 tail source stripe, Via1 | vss | Via1 |  | 2 | 4 | 0.56 | 0.80 | 70 |
 | Stage 1 tail source stripe, Via2 | vss | Via2 |  | 2 | 4 | 0.56 | 0.80 | 70 |
 | Stage 1 tail source pads, Via3 and Via4 | vss | Via3 |  | 2 | 4 | 0.56 | 0.80 | 70 |
-| Stage 1 tail drain strap | s1 | Metal3+Metal4 | 0.26 |  | 4 | 0.55 | 1.04 | 53 |
-| Stage 1 tail drain strap, Via3 | s1 | Via3 |  | 2 | 4 | 0.55 | 0.80 | 69 |
+| Stage 1 tail drain strap | s1 | Metal3 | 0.28 |  | 4 | 0.55 | 0.56 | 98 |
 | Stage 1 tail drain band, Via3 and Via4 | s1 | Via3 |  | 44 | 4 | 9.20 | 17.60 | 52 |
 | Stage 1 tail source band, TopVia1 | vss | TopVia1 |  | 12 | 4 | 9.20 | 16.80 | 55 |
 | Stage 1 tail drain band | s1 | Metal3+Metal4+Metal5 | 0.94 |  | 4 | 3.72 | 5.64 | 66 |
@@ -104,8 +103,7 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 2 tail source stripe, Via1 | vss | Via1 |  | 2 | 2 | 0.56 | 0.80 | 70 |
 | Stage 2 tail source stripe, Via2 | vss | Via2 |  | 2 | 2 | 0.56 | 0.80 | 70 |
 | Stage 2 tail source pads, Via3 and Via4 | vss | Via3 |  | 2 | 2 | 0.56 | 0.80 | 70 |
-| Stage 2 tail drain strap | s2 | Metal3+Metal4 | 0.26 |  | 2 | 0.55 | 1.04 | 53 |
-| Stage 2 tail drain strap, Via3 | s2 | Via3 |  | 2 | 2 | 0.55 | 0.80 | 69 |
+| Stage 2 tail drain strap | s2 | Metal3 | 0.28 |  | 2 | 0.55 | 0.56 | 98 |
 | Stage 2 tail drain band, Via3 and Via4 | s2 | Via3 |  | 44 | 2 | 9.20 | 17.60 | 52 |
 | Stage 2 tail source band, TopVia1 | vss | TopVia1 |  | 12 | 2 | 9.20 | 16.80 | 55 |
 | Stage 2 tail drain band | s2 | Metal3+Metal4+Metal5 | 0.94 |  | 2 | 3.72 | 5.64 | 66 |
@@ -123,8 +121,7 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 3 tail half source stripe, Via1 | vss | Via1 |  | 2 | 2 | 0.56 | 0.80 | 70 |
 | Stage 3 tail half source stripe, Via2 | vss | Via2 |  | 2 | 2 | 0.56 | 0.80 | 70 |
 | Stage 3 tail half source pads, Via3 and Via4 | vss | Via3 |  | 2 | 2 | 0.56 | 0.80 | 70 |
-| Stage 3 tail half drain strap | s3 | Metal3+Metal4 | 0.26 |  | 2 | 0.55 | 1.04 | 53 |
-| Stage 3 tail half drain strap, Via3 | s3 | Via3 |  | 2 | 2 | 0.55 | 0.80 | 69 |
+| Stage 3 tail half drain strap | s3 | Metal3 | 0.28 |  | 2 | 0.55 | 0.56 | 98 |
 | Stage 3 tail half drain band, Via3 and Via4 | s3 | Via3 |  | 22 | 2 | 4.60 | 8.80 | 52 |
 | Stage 3 tail half source band, TopVia1 | vss | TopVia1 |  | 6 | 2 | 4.60 | 8.40 | 55 |
 | Stage 3 tail half drain band | s3 | Metal3+Metal4+Metal5 | 0.94 |  | 2 | 1.87 | 5.64 | 33 |
@@ -200,4 +197,4 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Channel track bias | bias | Metal4 | 1.40 |  | 1 | 2.29 | 2.80 | 82 |
 | Channel track igcm | igcm | Metal4 | 1.00 |  | 1 | 1.59 | 2.00 | 80 |
 
-The highest use is 93%.
+The highest use is 98%.
