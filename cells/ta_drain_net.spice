@@ -22,14 +22,14 @@ xpad2n d2n middle2 cap_cmim w=5u l=5u
 xpad3p d3p middle3 cap_cmim w=3.5u l=3.5u
 xpad3n d3n middle3 cap_cmim w=3.5u l=3.5u
 
-* common-mode dampers, 53, 203 and 375 ohm with wcs rppd at 27 C
+* common-mode dampers, 53, 218 and 411 ohm with wcs rppd at 27 C
 * Damp the common-mode resonance near 13 GHz with 0.3 nH in the vss return,
-* which the slow, hot crossing with bcs passives sets. With the tail gate
-* damper, stage 1 at 0.4 and 0.6 um and stage 3 at 4.5 and 6.0 um leave mu
-* there below 1.
+* which the slow, hot crossing with bcs passives sets on the extracted core
+* with its rewired common sources. In edited decks, stage 2 at 2.6 um or
+* stage 3 at 5.0 um left mu there at 1.001.
 xdamper1 middle1 vss vss rppd w=4u l=0.50u
-xdamper2 middle2 vss vss rppd w=4u l=2.60u
-xdamper3 middle3 vss vss rppd w=4u l=5.00u
+xdamper2 middle2 vss vss rppd w=4u l=2.80u
+xdamper3 middle3 vss vss rppd w=4u l=5.50u
 
 * output couplings, 10 pF
 xcoutp1 doutp outp cap_cmim w=57.7u l=57.7u

@@ -28,14 +28,9 @@ xtail1b s1 bias vss vss sg13_lv_nmos w=100u l=0.13u ng=20
 xtail1c s1 bias vss vss sg13_lv_nmos w=100u l=0.13u ng=20
 xtail1d s1 bias vss vss sg13_lv_nmos w=100u l=0.13u ng=20
 
-* tail gate decoupling, 5 pF, damped by 10 ohm
+* tail gate decoupling, 5 pF
 * Holds the tail gates still under a common-mode step, so the tails act as
 * current sources and the common mode is rejected. Without it the copy loop
 * lets the gates follow the sources through Cgd.
-* The damper turns the tails' Cgd into a loss on the common sources above
-* 3 GHz without adding capacitance to them; it lifts common-mode mu near 18
-* GHz at ff_cold and near 13 GHz with 0.3 nH in vss. 5 to 30 ohm hold the
-* ff_cold row, 10 ohm is best with the vss return.
-xdecouple bias damped cap_cmim w=57.7u l=57.7u
-xdamper damped vss vss rppd w=20u l=0.5u
+xdecouple bias vss cap_cmim w=57.7u l=57.7u
 .ends ta_tails

@@ -32,7 +32,6 @@ DEVICES = {
     "tail2":      ("nmos",   "100u",  "0.13u", 20,  2),
     "tail3":      ("nmos",   "100u",  "0.13u", 20,  1),
     "decouple":   ("cmim",   "57.7u", "57.7u", 1,   1),
-    "damper":     ("rppd",   "20u",   "0.5u",  1,   1),
     "reference1": ("rfnmos", "4u",    "0.13u", 2,   1),
     "reference2": ("rfnmos", "4u",    "0.13u", 2,   8),
     "resistor":   ("rppd",   "1u",    "2.0u",  1,   1),
@@ -1029,7 +1028,7 @@ for x, y, net, width, current, name in stubs_m5:
         record(f"{name}, Via4 to the track", net, ["Via4"], cuts=cuts, current=current)
 
 # ------------------------------------------------------------------------------
-# Tail gate decoupling MIM and its damper, east of the tail row
+# Tail gate decoupling MIM, east of the tail row
 # ------------------------------------------------------------------------------
 
 # The MIM lies over the channel's east end, where only DC nets run, and
@@ -1049,20 +1048,14 @@ for level in range(1, 5):
 fill(TOP_VIA, pad[0] + 0.42, pad[1] + 0.42, pad[2] - 0.42, pad[3] - 0.42, size=0.42, pitch=0.84)
 rect(TOP_METAL, pad[0], pad[1], mim_x + 2.0, pad[3])
 
-# bottom plate: through the damper to the tail vss rail, which runs east
-# under the plate; the damper's upper head is stacked to the plate's Metal5
-width = value(DEVICES["damper"][1])
-damper_x, damper_y = mim_x + 4.5, rail[1] + 1.0
-rect(METAL[1], tail_end - 0.1, rail[0], damper_x + width, rail[1])
+# bottom plate: tail vss rail east under the plate, stacked to Metal5
+rect(METAL[1], tail_end - 0.1, rail[0], mim_x + 4.0, rail[1])
 rect(METAL[2], tail_end - 0.1, rail[0] + 0.1, mim_x + 4.0, rail[1] - 0.1)
 fill(VIA[1], tail_end + 0.1, rail[0] + 0.16, mim_x + 3.94, rail[1] - 0.16)
-place("damper", damper_x, damper_y)
-rect(METAL[1], damper_x + 0.02, rail[1] - 0.1, damper_x + width - 0.02, damper_y - 0.13)
-head = damper_y + value(DEVICES["damper"][2]) + 0.13
-plate = (damper_x + 0.02, head, damper_x + width - 0.02, head + 1.2)
-for level in (1, 2, 3, 4):
-    rect(METAL[level], *plate)
-    fill(VIA[level], plate[0] + 0.06, plate[1] + 0.5, plate[2] - 0.06, plate[3] - 0.06)
+for level in (3, 4):
+    rect(METAL[level], mim_x - 0.4, rail[0] + 0.1, mim_x + 4.0, rail[1] - 0.1)
+for level in (2, 3, 4):
+    fill(VIA[level], mim_x - 0.34, rail[0] + 0.16, mim_x + 3.94, rail[1] - 0.16)
 
 # ------------------------------------------------------------------------------
 # PMOS band: mirror and feeds, start-up and enable PMOS

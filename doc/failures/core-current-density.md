@@ -1,4 +1,4 @@
-# Drawn core carrying two to thirty times the kit's DC current limit (fixed, common-mode rows open)
+# Drawn core carrying two to thirty times the kit's DC current limit (fixed, common-mode mu at ff_cold open)
 
 **Seen.** The drawn core of 2b63d54 passed DRC and LVS while its bias metal
 carried far more than the average DC limits of the kit's technology LEF
@@ -34,13 +34,17 @@ trunks and the swap bridges of the drain tracks). Pair units have wide
 Metal3 bars that split each stripe between them, with two cuts a stripe,
 and Metal4 where Metal3 alone falls short of the bar's current. The tails
 have four bands, sources and drains in turn, with Metal2 under a stripe's own
-bands and Metal1 at 0.26 um where the kit's 0.16 um stripe falls short of its
-current (attempts 1, 2 and 4 below give the details). Each drawn segment is
+bands, Metal1 at 0.26 um where the kit's 0.16 um stripe falls short of its
+current and a Metal3 strap from the lower drain band to the upper one
+(attempts 1, 2, 4 and 6 below give the details). Each drawn segment is
 recorded with its width or cut count as drawn, and `make layout` fails and
-names any segment short of its ff_hot current. The table of 680 segments is generated into the
-document 'Current density of the drawn core'; the highest use is 93% (the
-pair unit stripes, Metal1 at 0.28 um). DRC, LVS and
-extraction pass (`signoff run signoff/ta_core.toml`).
+names any segment short of its ff_hot current. The table of 672 segments is
+generated into the document 'Current density of the drawn core'; the highest
+use is 98% (the tails' drain straps, Metal3 at 0.28 um). DRC, LVS and
+extraction pass (`signoff run signoff/ta_core.toml`). Of the common-mode
+rows that the added wiring broke, the slow, hot crossing's with the vss
+return is met again with retuned drain-line dampers (attempt 7), and
+common-mode mu with an ideal vss at ff_cold stays open at 0.983.
 
 **Common-mode rows.** The rewired core of e6d0f20 adds wiring capacitance,
 most of it on the common sources, and the common-mode rows that were met
@@ -54,17 +58,17 @@ third (attempt 4) more. The table below gives the extracted wiring
 capacitance of the common sources (fF, `signoff run signoff/ta_core.toml`,
 capacitance only, summed by net pair).
 
-| Net pair | 2b63d54 | e6d0f20 | Tail stripes | Pair bars | Four bands |
-| --- | ---: | ---: | ---: | ---: | ---: |
-| s1 to vss | 76 | 204.2 | 153.2 | 152.7 | 136.3 |
-| s1 to each stage 1 drain | 28 | 44.3 | 44.3 | 35.5 | 35.5 |
-| s1, all | 196 | 356.1 | 305.2 | 287.3 | 270.1 |
-| s2 to vss | | 104.4 | 78.8 | 78.6 | 69.9 |
-| s2 to each stage 2 drain | | 22.1 | 22.1 | 17.8 | 17.8 |
-| s3 to vss | | 56.8 | 43.9 | 43.8 | 39.2 |
-| s3 to each stage 3 drain | | 11.2 | 11.2 | 9.0 | 9.0 |
+| Net pair | 2b63d54 | e6d0f20 | Tail stripes | Pair bars | Four bands | Metal3 straps |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| s1 to vss | 76 | 204.2 | 153.2 | 152.7 | 136.3 | 120.9 |
+| s1 to each stage 1 drain | 28 | 44.3 | 44.3 | 35.5 | 35.5 | 35.5 |
+| s1, all | 196 | 356.1 | 305.2 | 287.3 | 270.1 | 254.2 |
+| s2 to vss | | 104.4 | 78.8 | 78.6 | 69.9 | 62.3 |
+| s2 to each stage 2 drain | | 22.1 | 22.1 | 17.8 | 17.8 | 17.8 |
+| s3 to vss | | 56.8 | 43.9 | 43.8 | 39.2 | 35.3 |
+| s3 to each stage 3 drain | | 11.2 | 11.2 | 9.0 | 9.0 | 8.8 to 9.0 |
 
-Four attempts are recorded, with these figures on the extracted core.
+Seven attempts are recorded, with these figures on the extracted core.
 
 1. Tail stripes (a0ca302). Each tail stripe carries Metal2 only under its
    own band and as far into the other band as its current needs, with
@@ -136,30 +140,164 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim
 signoff/taper_amp_crossing.toml sparam sparam_vss --samples 0` on the
 extracted core.
 
-**Open.** Common-mode mu with an ideal vss at ff_cold (0.961) and with the
-vss return at the slow, hot crossing (0.948) stay below 1 on the four-band
-drawing, and the 6 GHz drop is met with no margin (1.9996 dB). Edited copies
-of its generated decks (the ff_cold sparam deck of `signoff sim
-signoff/taper_amp.toml sparam sparam_vss --samples 0 --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot` and the crossing's sparam_vss deck of
-`signoff sim signoff/taper_amp_crossing.toml sparam sparam_vss --samples
-0`, each common source's wiring capacitance scaled, ngspice and
-benches/sparam_post.py rerun) give these figures.
+**Edited decks of the four-band drawing.** Edited copies of its generated
+decks (the ff_cold sparam deck of `signoff sim signoff/taper_amp.toml sparam
+sparam_vss --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the
+crossing's sparam_vss deck of `signoff sim signoff/taper_amp_crossing.toml
+sparam sparam_vss --samples 0`, the extracted capacitances or the cells
+edited, ngspice and benches/sparam_post.py rerun) give the figures below.
+The first four lines are the figures recorded before, with each common
+source's wiring scaled; the others scale one net at a time.
 
-| Source to vss | Source to its drains | mu_cm at ff_cold | mu_cm_vss at the crossing |
-| ---: | ---: | ---: | ---: |
-| 1.0 | 1.0 | 0.9613 | 0.9480 |
-| 0.8 | 1.0 | 1.0004 | 0.9735 |
-| 0.6 | 1.0 | 1.0004 | 0.9992 |
-| 0.8 | 0.7 | 1.0004 | 1.0004 |
+| Change | mu_cm at ff_cold | mu_cm_vss at the crossing |
+| --- | ---: | ---: |
+| None | 0.9613 | 0.9480 |
+| Source to vss 0.8 | 1.0004 | 0.9735 |
+| Source to vss 0.6 | 1.0004 | 0.9992 |
+| Source to vss 0.8, to the drains 0.7 | 1.0004 | 1.0004 |
+| s1 to vss 0.8 | 0.982 | 0.972 |
+| s1 to vss 0.6 | | 0.996 |
+| s1 to the stage 1 drains 0.7 | 0.962 | 0.957 |
+| s2 to vss 0.5 | 1.0004 | |
+| s2 to vss 0.7 | 0.985 | |
+| s2 to vss 0.85 | 0.973 | |
+| s3 to vss 0.5 | 0.977 | |
+| s2 and s3 to vss 0.5 | 1.0004 | 0.950 |
 
-So s1 to vss near 109 fF meets the ff_cold row, and the crossing needs that
-and s1 to each drain near 25 fF, or s1 to vss below about 80 fF alone (0.6 gives 0.9992). What is left
-in the tails is mostly the Metal1 stripes side by side, which are the kit's
-own below 0.16 um of width, and what is left of s1 to the drains is mostly
-the pair units' PCell stripes; the bars side by side are about 8 fF a side.
-Neither is within reach of a drawing change to the wiring alone as far as
-these attempts go. Still to try: the drain straps of the tails crossing the
-upper source band on Metal2 instead of Metal3 and Metal4 (about 3 fF a tail),
-a tail finger shorter than 5 um so that the bands are fewer stripe lengths
-apart, and the collectors and trunk of stage 1 moved off the substrate.
+So the dip near 18 GHz at ff_cold is stage 2's common source and the dip
+near 13 GHz at the crossing stage 1's, and each needs about half of its
+wiring to vss taken away or more, more than the drawing changes still open
+could take. A source follower's input conductance goes negative with the
+capacitance on its source, so a loss at the source that adds no capacitance
+to it was sought. Each tail's Cgd couples its common source to the tail gate, which
+the 5 pF decoupling MIM holds still. With a resistor in series with that MIM
+the coupling becomes a loss from a few GHz up:
+
+| Tail gate decoupling | mu_cm at ff_cold | mu_cm_vss at the crossing |
+| --- | ---: | ---: |
+| 5 pF alone | 0.961 | 0.948 |
+| 5 ohm in series | | 0.957 |
+| 10 ohm in series | 1.0004 | 0.959 |
+| 15 ohm in series | | 0.959 |
+| 30 ohm in series | 1.0004 | 0.949 |
+| 100 ohm in series | | 0.938 |
+
+With 10 ohm in series, the drain-line dampers were retuned for the crossing
+(stage 1, 2 and 3 lengths in um; 0.80, 1.84 and 3.90 before): 0.40, 2.60 and
+5.00 gave 0.996 at the crossing, 0.50, 2.60 and 5.00 0.996, 0.30, 2.60 and
+5.00 0.994, 0.50, 2.40 and 5.00 0.993, 0.50, 2.60 and 6.00 0.989, and 0.50,
+2.60 and 4.00 0.986. With 0.50, 2.60 and 5.00 um, common-mode mu holds at
+the five corners with an ideal vss and with the vss return (1.0004 to
+1.0006, at ff_cold 1.0097 at 18.8 GHz), Sdd21 at 6 GHz is unchanged (8.3949
+dB at tt, 6.3953 dB at ss_hot), and the crossing rises to 1.0004 once all
+three common sources' wiring to vss is scaled by 0.95, or s1's alone by 0.91.
+
+These were tried in the same decks and not built: the drain-line dampers
+alone at ff_cold (stage 2 at 1.0 or 3.0 um 0.941 and 0.945, stage 3 at 2.0 um
+0.956), a resistor of 5 or 15 ohm in series with the vgcm decoupling (0.949
+and 0.923 at ff_cold, 0.855 at the crossing with 5 ohm), the vdd decoupling
+damper at 2.5, 8 and 16 ohm against 4 ohm with the tail gate damper (0.993,
+0.991 and 0.984 at the crossing against 0.996), and a pair of capacitors from the stage 3 gates to a 100 ohm
+damper (15 fF: 0.983 at ff_cold; 25 fF: 0.996, which also takes 0.1 dB
+from Sdd21 at 6 GHz; a damper of 60 or 200 ohm changes little, so it acts
+mostly as gate capacitance).
+
+5. Tail gate damper (not committed alone). The tail gate decoupling MIM's
+   bottom plate returns to the tail vss rail through an rppd of 20 by
+   0.5 um (10 ohm) drawn under the plate, with its upper head stacked to
+   the plate's Metal5, and the drain-line dampers are 0.50, 2.60 and
+   5.00 um long (53, 203 and 375 ohm with wcs rppd at 27 C). On the
+   four-band drawing, DRC, LVS and extraction pass (`signoff run
+   signoff/ta_core.toml`), common-mode mu with an ideal vss is met at
+   ff_cold (1.0004; `signoff sim signoff/taper_amp.toml sparam --corner
+   ff_cold --samples 0`), and at the crossing with the vss return it is
+   0.9958 (`signoff sim signoff/taper_amp_crossing.toml sparam sparam_vss
+   --samples 0`).
+6. Metal3 straps (37775c7). With attempt 5, each tail's drain strap from the
+   lower drain band to the upper one is Metal3 alone, 0.28 um wide, in place
+   of Metal3 and Metal4 at 0.26 um, so that no Metal4 runs beside the upper
+   source band's pads. The strap carries 0.55 mA at ff_hot against 0.56 mA,
+   98%, the core's highest use (`make layout`). s1 to vss falls from 136.3 to
+   120.9 fF, s2 from 69.9 to 62.3 and s3 from 39.2 to 35.3 fF (table above).
+   DRC, LVS and extraction pass. Common-mode mu with an ideal vss is 1.0004
+   to 1.0006 at the five corners (1.0395 above 0.5 GHz at ff_cold) and with
+   0.3 nH in vss 1.0004 to 1.0006 (`signoff sim signoff/taper_amp.toml sparam
+   sparam_vss --samples 0`), and at the crossing with the vss return 1.0004
+   (1.0113 above 0.5 GHz; `signoff sim signoff/taper_amp_crossing.toml
+   sparam sparam_vss --samples 0`). Sdd21 at 6 GHz is 8.3949 dB at tt,
+   6.3953 dB at ss_hot and 9.6782 dB at ff_cold, a drop of 1.9996 dB and a
+   rise of 1.283 dB, as before, and the other rows of those benches are as
+   before. But the common-mode output after an input pulse, whose largest
+   peak after the main lobe is at most 0.3 of it, rings to 0.412 at ff_cold
+   (`signoff sim signoff/taper_amp.toml cm_pulse --corner ff_cold --samples
+   0`), against 0.294 on the four-band drawing in an edited deck. The
+   damped decoupling lets the tail gates follow the sources, which is what
+   the MIM is there to stop, so the tail gate damper was taken out again
+   (table below). The other figures run on it: the noise figure at 6 GHz
+   3.04 to 5.04 dB at the five corners, Scd21 at 6 GHz at most -44.5 dB
+   over 30 samples at tt (`signoff sim signoff/taper_amp.toml sparam
+   --corner tt --samples 30`), the model's Sdd21 error 0.335 dB at tt
+   (`signoff sim signoff/taper_amp.toml model --corner tt --samples 0`), and
+   at tt the tail current after the supply ramp within 0.0002% and turn-on
+   after 48.9 ns (`signoff sim signoff/taper_amp.toml startup_enable
+   --corner tt --samples 0`).
+7. Metal3 straps without the tail gate damper. The tail gate decoupling
+   MIM is on vss again as in attempt 4, the tails keep attempt 6's Metal3
+   straps, and the drain-line dampers are 0.50, 2.80 and 5.50 um long
+   (53, 218 and 411 ohm with wcs rppd at 27 C), retuned in edited decks
+   for the crossing without the tail gate damper (table below). DRC, LVS
+   and extraction pass, and the capacitances are those of attempt 6.
+   Common-mode mu with an ideal vss is 1.0004 to 1.0006 at tt, ss_cold,
+   ss_hot and ff_hot and 0.983 at ff_cold near 18.8 GHz; with 0.3 nH in
+   vss it is 1.0004 to 1.0006 at the five corners (`signoff sim
+   signoff/taper_amp.toml sparam sparam_vss --samples 0`). Sdd21 at 6 GHz
+   is 8.3949 dB at tt, 6.3953 dB at ss_hot and 9.6782 dB at ff_cold, a drop
+   of 1.9996 dB and a rise of 1.283 dB, and Scd21 at 6 GHz is -57.98 to
+   -57.25 dB at the five corners. At the crossing, common-mode mu with the
+   vss return is 1.0004 (1.0035 above 0.5 GHz) and the lowest Sdd21 at 2 GHz
+   of 30 samples 6.44 dB (`signoff sim signoff/taper_amp_crossing.toml
+   sparam sparam_vss`). The common-mode pulse ring at ff_cold is 0.283
+   (`signoff sim signoff/taper_amp.toml cm_pulse --corner ff_cold --samples
+   0`), and the noise figure at 6 GHz 3.04 to 5.04 dB at the five corners
+   (`signoff sim signoff/taper_amp.toml noise --samples 0`), as before;
+   the model's Sdd21 error is 0.336 dB at tt. Scd21 over 30 samples and
+   the transients other than cm_pulse were not run on it.
+
+On attempt 6's extracted core, edited copies of the ff_cold sparam and
+cm_pulse decks and of the crossing's sparam_vss deck, the rppd replaced by a
+plain resistor (0 stands for a short), give the trade of the tail gate
+damper. mu is the lowest common-mode mu above 0.5 GHz; below 0.5 GHz every
+deck holds 1.0004, so the row's figure is the lower of the two.
+
+| Damper (ohm) | Drain-line dampers (um) | mu at ff_cold | mu_vss at the crossing | Pulse ring at ff_cold |
+| ---: | --- | ---: | ---: | ---: |
+| 0 | 0.50, 2.60, 5.00 | 0.988 | 0.9989 | 0.283 |
+| 1 | 0.50, 2.60, 5.00 | 0.996 | 1.0015 | 0.296 |
+| 1.5 | 0.50, 2.60, 5.00 | 1.0008 | 1.0028 | 0.303 |
+| 2 | 0.50, 2.60, 5.00 | 1.005 | | |
+| 3 | 0.50, 2.60, 5.00 | 1.013 | | 0.325 |
+| 5 | 0.50, 2.60, 5.00 | | | 0.354 |
+| 10, rppd | 0.50, 2.60, 5.00 | 1.040 | 1.011 | 0.412 |
+| 0 | 0.50, 2.80, 5.00 | 0.984 | 1.0010 | |
+| 0 | 0.50, 2.60, 5.50 | 0.987 | 1.0013 | |
+| 0 | 0.50, 2.80, 5.50 | 0.983 | 1.0035 | 0.283 |
+| 0 | 0.40, 2.60, 5.00 | | 0.998 | |
+
+The line of 10 ohm is attempt 6 as simulated by `signoff sim`. Read
+linearly between the lines, the ff_cold row needs about 1.4 ohm or more
+and the pulse row about 1.3 ohm or less, so no damper value holds both. The
+drain-line dampers reach the crossing alone but not ff_cold. They barely
+move the ring: attempt 6's core with the 10 ohm damper and the drain-line
+dampers of attempt 4 (0.80, 1.84 and 3.90 um) rings to 0.416, and the
+four-band drawing of attempt 4 with those dampers, in the same edited
+decks, to 0.294.
+
+**Open.** Common-mode mu with an ideal vss at ff_cold is 0.983 (attempt 7),
+below 1 near 18.8 GHz, where stage 2's common source sets the dip. The
+edited decks of the four-band drawing met it with s2 to vss at half its
+wiring (35 fF) and not at 0.7 (49 fF); today it is 62.3 fF. What is left in
+the tails is mostly the Metal1 stripes side by side. Still to try: a tail
+finger shorter than 5 um so that the bands are fewer stripe lengths apart,
+the stage 2 risers and collector moved off the substrate, and a common-mode
+loss on stage 2's source that neither adds capacitance to it nor lets the
+tail gates move, which the tail gate damper does.
