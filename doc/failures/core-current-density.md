@@ -241,7 +241,7 @@ mostly as gate capacitance).
    at tt the tail current after the supply ramp within 0.0002% and turn-on
    after 48.9 ns (`signoff sim signoff/taper_amp.toml startup_enable
    --corner tt --samples 0`).
-7. Metal3 straps without the tail gate damper. The tail gate decoupling
+7. Metal3 straps without the tail gate damper (ddc698a). The tail gate decoupling
    MIM is on vss again as in attempt 4, the tails keep attempt 6's Metal3
    straps, and the drain-line dampers are 0.50, 2.80 and 5.50 um long
    (53, 218 and 411 ohm with wcs rppd at 27 C), retuned in edited decks
