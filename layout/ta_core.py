@@ -53,14 +53,15 @@ DEVICES = {
 # row orders, left to right
 # A and B are the p and n halves of a pair, P and N the neutralisation units
 # on gp and gn, D a dummy. The tails mirror about the input, an odd tail is
-# drawn as two halves beside it (3h). Feed tokens: T tailfeed, F feed, P and
-# N the mirror units on pb and nb.
+# drawn as two halves beside it (3h), and the stage 2 tails sit next to the
+# input so that their collector is short and runs beside little of stage 1's.
+# Feed tokens: T tailfeed, F feed, P and N the mirror units on pb and nb.
 PAIR_ORDER = {
     1: "D P N P N A B B A A B B A A B B A A B B A N P N P D",
     2: "D P N A B B A A B B A N P D",
     3: "D P A B B A N D",
 }
-TAIL_ORDER      = "1 2 1 3h in 3h 1 2 1"
+TAIL_ORDER      = "1 1 3h 2 in 2 3h 1 1"
 REFERENCE_ORDER = "D 2 2 2 2 1 2 2 2 2 D"
 FEED_ORDER      = "T F T F T P N F T F T F"
 
@@ -110,7 +111,9 @@ STRIPE_MOS = 0.16                        # nmos and pmos stripe width
 UNIT_PITCH  = 3.90                     # rfnmos units share their guard rings
 ROW_Y       = {1: 48.0, 2: 24.0, 3: 0.0}
 TRUNK_X     = {1: (55.5, 58.5), 2: (34.0, 36.0), 3: (10.0, 11.64)}
-COLLECTOR_Y = {3: (-12.32, -10.32), 2: (-15.96, -13.96), 1: (-19.6, -17.6)}
+# Collectors 2.6 um apart or more: a stage 1 collector 1.64 um from stage 2's
+# coupled their common sources by 5 fF, which set the common-mode mu at ff_cold.
+COLLECTOR_Y = {3: (-10.52, -8.52), 2: (-14.8, -12.8), 1: (-19.6, -17.6)}
 DRAIN_EAST  = 103.0                    # drain pins, facing the drain line
 GATE_WEST   = -3.0                     # gate pins, facing the gate line
 SPINE_X     = (-2.4, -1.2)             # vss spine, Metal2

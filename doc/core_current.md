@@ -92,24 +92,6 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 1 tail riser | s1 | Metal3+Metal4+Metal5 | 2.00 |  | 4 | 9.20 | 12.00 | 77 |
 | Stage 1 tail riser, Via3 and Via4 | s1 | Via3 |  | 48 | 4 | 9.20 | 19.20 | 48 |
 | Stage 1 tail riser, TopVia1 | s1 | TopVia1 |  | 8 | 4 | 9.20 | 11.20 | 82 |
-| Stage 2 tail drain stripe | s2 | Metal1+Metal2 | 0.26 |  | 2 | 0.55 | 0.78 | 70 |
-| Stage 2 tail drain stripe, Metal1 alone | s2 | Metal1 | 0.26 |  | 2 | 0.20 | 0.26 | 76 |
-| Stage 2 tail drain stripe, Metal1 at the kit's width | s2 | Metal1 | 0.16 |  | 2 | 0.14 | 0.16 | 90 |
-| Stage 2 tail drain stripe, Via1 | s2 | Via1 |  | 2 | 2 | 0.55 | 0.80 | 69 |
-| Stage 2 tail drain stripe, Via2 | s2 | Via2 |  | 2 | 2 | 0.55 | 0.80 | 69 |
-| Stage 2 tail source stripe | vss | Metal1+Metal2 | 0.26 |  | 2 | 0.56 | 0.78 | 72 |
-| Stage 2 tail source stripe, Metal1 alone | vss | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 89 |
-| Stage 2 tail source stripe, Metal1 at the kit's width | vss | Metal1 | 0.16 |  | 2 | 0.14 | 0.16 | 90 |
-| Stage 2 tail source stripe, Via1 | vss | Via1 |  | 2 | 2 | 0.56 | 0.80 | 70 |
-| Stage 2 tail source stripe, Via2 | vss | Via2 |  | 2 | 2 | 0.56 | 0.80 | 70 |
-| Stage 2 tail source pads, Via3 and Via4 | vss | Via3 |  | 2 | 2 | 0.56 | 0.80 | 70 |
-| Stage 2 tail drain strap | s2 | Metal3 | 0.28 |  | 2 | 0.55 | 0.56 | 98 |
-| Stage 2 tail drain band, Via3 and Via4 | s2 | Via3 |  | 44 | 2 | 9.20 | 17.60 | 52 |
-| Stage 2 tail source band, TopVia1 | vss | TopVia1 |  | 12 | 2 | 9.20 | 16.80 | 55 |
-| Stage 2 tail drain band | s2 | Metal3+Metal4+Metal5 | 0.94 |  | 2 | 3.72 | 5.64 | 66 |
-| Stage 2 tail riser | s2 | Metal3+Metal4+Metal5 | 2.00 |  | 2 | 9.20 | 12.00 | 77 |
-| Stage 2 tail riser, Via3 and Via4 | s2 | Via3 |  | 80 | 2 | 9.20 | 32.00 | 29 |
-| Stage 2 tail riser, TopVia1 | s2 | TopVia1 |  | 8 | 2 | 9.20 | 11.20 | 82 |
 | Stage 3 tail half drain stripe | s3 | Metal1+Metal2 | 0.26 |  | 2 | 0.55 | 0.78 | 70 |
 | Stage 3 tail half drain stripe, Metal1 alone | s3 | Metal1 | 0.26 |  | 2 | 0.20 | 0.26 | 76 |
 | Stage 3 tail half drain stripe, Metal1 at the kit's width | s3 | Metal1 | 0.16 |  | 2 | 0.14 | 0.16 | 90 |
@@ -126,8 +108,26 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Stage 3 tail half source band, TopVia1 | vss | TopVia1 |  | 6 | 2 | 4.60 | 8.40 | 55 |
 | Stage 3 tail half drain band | s3 | Metal3+Metal4+Metal5 | 0.94 |  | 2 | 1.87 | 5.64 | 33 |
 | Stage 3 tail half riser | s3 | Metal3+Metal4+Metal5 | 1.00 |  | 2 | 4.60 | 6.00 | 77 |
-| Stage 3 tail half riser, Via3 and Via4 | s3 | Via3 |  | 54 | 2 | 4.60 | 21.60 | 21 |
+| Stage 3 tail half riser, Via3 and Via4 | s3 | Via3 |  | 62 | 2 | 4.60 | 24.80 | 19 |
 | Stage 3 tail half riser, TopVia1 | s3 | TopVia1 |  | 4 | 2 | 4.60 | 5.60 | 82 |
+| Stage 2 tail drain stripe | s2 | Metal1+Metal2 | 0.26 |  | 2 | 0.55 | 0.78 | 70 |
+| Stage 2 tail drain stripe, Metal1 alone | s2 | Metal1 | 0.26 |  | 2 | 0.20 | 0.26 | 76 |
+| Stage 2 tail drain stripe, Metal1 at the kit's width | s2 | Metal1 | 0.16 |  | 2 | 0.14 | 0.16 | 90 |
+| Stage 2 tail drain stripe, Via1 | s2 | Via1 |  | 2 | 2 | 0.55 | 0.80 | 69 |
+| Stage 2 tail drain stripe, Via2 | s2 | Via2 |  | 2 | 2 | 0.55 | 0.80 | 69 |
+| Stage 2 tail source stripe | vss | Metal1+Metal2 | 0.26 |  | 2 | 0.56 | 0.78 | 72 |
+| Stage 2 tail source stripe, Metal1 alone | vss | Metal1 | 0.26 |  | 2 | 0.23 | 0.26 | 89 |
+| Stage 2 tail source stripe, Metal1 at the kit's width | vss | Metal1 | 0.16 |  | 2 | 0.14 | 0.16 | 90 |
+| Stage 2 tail source stripe, Via1 | vss | Via1 |  | 2 | 2 | 0.56 | 0.80 | 70 |
+| Stage 2 tail source stripe, Via2 | vss | Via2 |  | 2 | 2 | 0.56 | 0.80 | 70 |
+| Stage 2 tail source pads, Via3 and Via4 | vss | Via3 |  | 2 | 2 | 0.56 | 0.80 | 70 |
+| Stage 2 tail drain strap | s2 | Metal3 | 0.28 |  | 2 | 0.55 | 0.56 | 98 |
+| Stage 2 tail drain band, Via3 and Via4 | s2 | Via3 |  | 44 | 2 | 9.20 | 17.60 | 52 |
+| Stage 2 tail source band, TopVia1 | vss | TopVia1 |  | 12 | 2 | 9.20 | 16.80 | 55 |
+| Stage 2 tail drain band | s2 | Metal3+Metal4+Metal5 | 0.94 |  | 2 | 3.72 | 5.64 | 66 |
+| Stage 2 tail riser | s2 | Metal3+Metal4+Metal5 | 2.00 |  | 2 | 9.20 | 12.00 | 77 |
+| Stage 2 tail riser, Via3 and Via4 | s2 | Via3 |  | 88 | 2 | 9.20 | 35.20 | 26 |
+| Stage 2 tail riser, TopVia1 | s2 | TopVia1 |  | 8 | 2 | 9.20 | 11.20 | 82 |
 | Mirror input drain stripe | input | Metal1+Metal2 | 0.26 |  | 1 | 0.48 | 0.78 | 62 |
 | Mirror input drain stripe, Via1 | input | Via1 |  | 10 | 1 | 0.92 | 4.00 | 23 |
 | Mirror input drain stripe, Via2 | input | Via2 |  | 5 | 1 | 0.92 | 2.00 | 46 |
@@ -137,7 +137,7 @@ layers. Where one row stands for several drawn instances, the one with the highe
 | Mirror input source band, TopVia1 | vss | TopVia1 |  | 9 | 1 | 2.29 | 12.60 | 18 |
 | Mirror input bands, Via3 and Via4 | input | Via3 |  | 30 | 1 | 2.29 | 12.00 | 19 |
 | Stage 3 collector | s3 | TopMetal1 | 2.00 |  | 1 | 9.20 | 30.00 | 31 |
-| Stage 2 collector | s2 | TopMetal1 | 2.00 |  | 1 | 9.20 | 30.00 | 31 |
+| Stage 2 collector | s2 | TopMetal1 | 2.00 |  | 1 | 18.41 | 30.00 | 61 |
 | Stage 1 collector | s1 | TopMetal1 | 2.00 |  | 1 | 18.41 | 30.00 | 61 |
 | vss line | vss | TopMetal1 | 7.26 |  | 1 | 67.63 | 108.90 | 62 |
 | Mirror copy source stripe | input | Metal1 | 0.28 |  | 1 | 0.26 | 0.28 | 92 |
