@@ -111,8 +111,8 @@ STRIPE_MOS = 0.16                        # nmos and pmos stripe width
 UNIT_PITCH  = 3.90                     # rfnmos units share their guard rings
 ROW_Y       = {1: 48.0, 2: 24.0, 3: 0.0}
 TRUNK_X     = {1: (55.5, 58.5), 2: (34.0, 36.0), 3: (10.0, 11.64)}
-# Collectors 2.6 um apart or more: a stage 1 collector 1.64 um from stage 2's
-# coupled their common sources by 5 fF, which set the common-mode mu at ff_cold.
+# Stage 2's collector 2.8 um above stage 1's: 1.64 um apart they coupled the
+# common sources by 5 fF, which set the common-mode mu at ff_cold.
 COLLECTOR_Y = {3: (-10.52, -8.52), 2: (-14.8, -12.8), 1: (-19.6, -17.6)}
 DRAIN_EAST  = 103.0                    # drain pins, facing the drain line
 GATE_WEST   = -3.0                     # gate pins, facing the gate line

@@ -92,9 +92,9 @@ specification's aim of 30 minutes is not reached yet.
 The release has not been run to a verdict on this revision. The core is
 drawn so that its bias metal carries its ff_hot current within the kit's DC
 limits, a table that `make layout` checks. With retuned drain-line dampers
-the slow, hot crossing's common-mode mu is met on it, but its wiring on the
-common sources leaves common-mode mu with an ideal vss at ff_cold open
-(0.983; `signoff sim` of the sparam benches, `.ci/run` has not been run on
-it). The model's compression is not yet held against the transistors. Both are listed in
-signoff/pending with the figures of their attempts, together with the rows not
+and the stage 2 tails beside the mirror input, both common-mode mu rows and
+the slow, hot crossing's are met on it (at ff_cold 1.0004 with an ideal vss;
+`signoff sim` of the sparam benches, `.ci/run` has not been run on it). The
+model's compression is not yet held against the transistors. It is listed in
+signoff/pending with the figures of its attempts, together with the rows not
 met and the parts not built yet, which `make check` prints.

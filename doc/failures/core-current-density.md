@@ -1,4 +1,4 @@
-# Drawn core carrying two to thirty times the kit's DC current limit (fixed, common-mode mu at ff_cold open)
+# Drawn core carrying two to thirty times the kit's DC current limit (fixed)
 
 **Seen.** The drawn core of 2b63d54 passed DRC and LVS while its bias metal
 carried far more than the average DC limits of the kit's technology LEF
@@ -41,10 +41,11 @@ recorded with its width or cut count as drawn, and `make layout` fails and
 names any segment short of its ff_hot current. The table of 672 segments is
 generated into the document 'Current density of the drawn core'; the highest
 use is 98% (the tails' drain straps, Metal3 at 0.28 um). DRC, LVS and
-extraction pass (`signoff run signoff/ta_core.toml`). Of the common-mode
-rows that the added wiring broke, the slow, hot crossing's with the vss
-return is met again with retuned drain-line dampers (attempt 7), and
-common-mode mu with an ideal vss at ff_cold stays open at 0.983.
+extraction pass (`signoff run signoff/ta_core.toml`). The common-mode rows
+that the added wiring broke are met again: the slow, hot crossing's with the
+vss return with retuned drain-line dampers (attempt 7), and common-mode mu
+with an ideal vss at ff_cold with the stage 2 tails beside the mirror input
+and the collectors further apart (attempt 8).
 
 **Common-mode rows.** The rewired core of e6d0f20 adds wiring capacitance,
 most of it on the common sources, and the common-mode rows that were met
@@ -68,7 +69,7 @@ capacitance only, summed by net pair).
 | s3 to vss | | 56.8 | 43.9 | 43.8 | 39.2 | 35.3 |
 | s3 to each stage 3 drain | | 11.2 | 11.2 | 9.0 | 9.0 | 8.8 to 9.0 |
 
-Seven attempts are recorded, with these figures on the extracted core.
+Eight attempts are recorded, with these figures on the extracted core.
 
 1. Tail stripes (a0ca302). Each tail stripe carries Metal2 only under its
    own band and as far into the other band as its current needs, with
@@ -292,12 +293,65 @@ dampers of attempt 4 (0.80, 1.84 and 3.90 um) rings to 0.416, and the
 four-band drawing of attempt 4 with those dampers, in the same edited
 decks, to 0.294.
 
-**Open.** Common-mode mu with an ideal vss at ff_cold is 0.983 (attempt 7),
-below 1 near 18.8 GHz, where stage 2's common source sets the dip. The
-edited decks of the four-band drawing met it with s2 to vss at half its
-wiring (35 fF) and not at 0.7 (49 fF); today it is 62.3 fF. What is left in
-the tails is mostly the Metal1 stripes side by side. Still to try: a tail
-finger shorter than 5 um so that the bands are fewer stripe lengths apart,
-the stage 2 risers and collector moved off the substrate, and a common-mode
-loss on stage 2's source that neither adds capacitance to it nor lets the
-tail gates move, which the tail gate damper does.
+8. Collectors apart (3e911a0). On attempt 7's extracted core, clipped
+   extractions (Magic with the kit's setup on parts of the flattened core,
+   each common source labelled, by a scratch script that is not kept) put s2's 62.3 fF to vss as follows: in each of the two stage 2
+   tails 20.3 fF from drain to source wiring and 1.65 fF to the substrate,
+   of which the kit's own Metal1 stripes side by side are 12.3 fF (0.61 fF
+   a gap of 20, with the widened pieces) and the Metal3 drain straps
+   3.7 fF; 8.5 fF in the stage 2 pair row; 8.3 fF in the risers and the
+   collector. The Metal1 stripes' share is set by W and the PCell's pitch,
+   so no finger split takes it away. Edited copies of attempt 7's ff_cold
+   sparam deck then showed that s2 to vss alone needs 48.5 fF or less
+   (56, 53, 50, 47 and 43 fF gave 0.9914, 0.9948, 0.9983, 1.0017 and 1.0063
+   above 0.5 GHz), but that the coupling between the common sources
+   counts as much: s1 to s2, 7.8 fF, set to 0 gave 1.0188 and at half
+   1.0013 (s2 to s3 set to 0 changed nothing). 5.2 fF of it was the
+   TopMetal1 collectors of stages 1 and 2 side by side, 1.64 um apart over
+   58 um. Drawn and extracted in a scratch copy (`signoff run
+   signoff/ta_core.toml --only drc,lvs,pex`, then `signoff sim
+   signoff/taper_amp.toml sparam sparam_vss --corner ff_cold --samples 0`;
+   the crossing by `signoff sim signoff/taper_amp_crossing.toml sparam
+   sparam_vss --samples 0`), with the couplings in fF:
+
+   | Tail order | Collectors, tail row up | s2 to vss | s1 to s2 | s1 to s3 | mu at ff_cold | mu_vss at the crossing |
+   | --- | --- | ---: | ---: | ---: | ---: | ---: |
+   | 1 2 1 3h in 3h 1 2 1 | 1, 2, 3 at 1.64 um (attempt 7) | 62.3 | 7.81 | 1.83 | 0.983 | 1.0004 |
+   | 1 2 1 3h in 3h 1 2 1 | 1, 2, 3 with 3.44 um above 1 | 63.3 | 5.43 | 1.82 | | |
+   | 1 2 1 3h in 3h 1 2 1 | 1, 3, 2 | 64.5 | 3.49 | 5.11 | 0.9904 | |
+   | 1 1 3h 2 in 2 3h 1 1 | 1, 3, 2 | 62.9 | 1.69 | 6.40 | 0.9954 | |
+   | 1 1 3h 2 in 2 3h 1 1 | 2, 1, 3 | 60.5 | 1.61 | 5.67 | 0.9973 | |
+   | 1 1 3h 2 in 2 3h 1 1 | 2, 1, 3, stage 2 risers 1.6 um | 60.5 | 1.60 | 5.67 | 0.9973 | |
+   | 1 1 3h 2 in 2 3h 1 1 | 2, 3, 1, stage 3 trunk on TopMetal2 | 60.4 | 0.34 | 6.77 | 0.9979 | 0.9975 |
+   | 1 1 3h 2 in 2 3h 1 1 | 1, 2, 3 with 2.8 um above 1 | 61.3 | 2.96 | 2.74 | 1.0004 | 1.0004 |
+
+   s1 to s3 set to 0 in the deck of the sixth line gave 1.018, so both
+   couplings count. The last line is built: the stage 2 tails sit beside
+   the mirror input, so that their collector spans 23 um in place of
+   58 um, and the stage 2 and 3 collectors are lifted to 2.8 um above
+   stage 1's and 2.28 um apart.
+   Every segment keeps its current (`make layout`, 672 segments, highest
+   use 98%), and DRC, LVS and extraction pass (`signoff run
+   signoff/ta_core.toml`). Common-mode mu with an ideal vss is 1.0004 to
+   1.0006 at the five corners, above 0.5 GHz 1.053 (tt), 1.055 (ss_cold),
+   1.186 (ss_hot), 1.0025 (ff_cold) and 1.186 (ff_hot); with 0.3 nH in
+   vss 1.0004 to 1.0006 (`signoff sim signoff/taper_amp.toml sparam
+   sparam_vss --samples 0`). Sdd21 at 6 GHz is 8.3949 dB at tt, 6.3953 dB
+   at ss_hot and 9.6782 dB at ff_cold, a drop of 1.9996 dB, Scd21 at 6 GHz
+   -57.95 to -57.23 dB, and the other sparam rows are as in attempt 7. At
+   the crossing, common-mode mu with the vss return is 1.0004 (1.0097
+   above 0.5 GHz). The common-mode pulse ring at ff_cold is 0.281
+   (`signoff sim signoff/taper_amp.toml cm_pulse --corner ff_cold
+   --samples 0`) and the noise figure at 6 GHz 3.04 to 5.04 dB at the five
+   corners (`signoff sim signoff/taper_amp.toml noise --samples 0`). The
+   ff_cold margin above 0.5 GHz is thin (1.0025). Scd21 over 30 samples,
+   the model's error and the transients other than cm_pulse were not run
+   on this drawing.
+
+The capacitances of attempt 8 by net pair (fF, extracted as above) are s1
+to vss 121.6, s1 to each stage 1 drain 35.5, s2 to vss 61.3, s2 to each
+stage 2 drain 17.8, s3 to vss 35.4 and s3 to each stage 3 drain 8.8 to 9.0.
+A tail finger shorter than 5 um was not drawn: the Metal1 stripes' share
+of the tails does not fall with it, and at 2.5 um the bands as drawn are
+too short for their TopVia1 cuts and drain band current (`make layout`
+fails).
