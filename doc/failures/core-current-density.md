@@ -343,10 +343,12 @@ decks, to 0.294.
    above 0.5 GHz). The common-mode pulse ring at ff_cold is 0.281
    (`signoff sim signoff/taper_amp.toml cm_pulse --corner ff_cold
    --samples 0`) and the noise figure at 6 GHz 3.04 to 5.04 dB at the five
-   corners (`signoff sim signoff/taper_amp.toml noise --samples 0`). The
-   ff_cold margin above 0.5 GHz is thin (1.0025). Scd21 over 30 samples,
-   the model's error and the transients other than cm_pulse were not run
-   on this drawing.
+   corners (`signoff sim signoff/taper_amp.toml noise --samples 0`), and
+   the model's Sdd21 error 0.335 dB at tt (`signoff sim
+   signoff/taper_amp.toml model --corner tt --samples 0`). The ff_cold
+   margin above 0.5 GHz is thin (1.0025). Scd21 over 30 samples, the
+   crossing's 30 samples and the transients other than cm_pulse were not
+   run on this drawing, nor was `.ci/run`.
 
 The capacitances of attempt 8 by net pair (fF, extracted as above) are s1
 to vss 121.6, s1 to each stage 1 drain 35.5, s2 to vss 61.3, s2 to each
