@@ -295,8 +295,9 @@ decks, to 0.294.
 
 8. Collectors apart (3e911a0). On attempt 7's extracted core, clipped
    extractions (Magic with the kit's setup on parts of the flattened core,
-   each common source labelled, by a scratch script that is not kept) put s2's 62.3 fF to vss as follows: in each of the two stage 2
-   tails 20.3 fF from drain to source wiring and 1.65 fF to the substrate,
+   each common source labelled, by a scratch script that is not kept)
+   put s2's 62.3 fF to vss as follows: in each of the two stage 2 tails
+   20.3 fF from drain to source wiring and 1.65 fF to the substrate,
    of which the kit's own Metal1 stripes side by side are 12.3 fF (0.61 fF
    a gap of 20, with the widened pieces) and the Metal3 drain straps
    3.7 fF; 8.5 fF in the stage 2 pair row; 8.3 fF in the risers and the
@@ -350,7 +351,8 @@ decks, to 0.294.
    crossing's 30 samples and the transients other than cm_pulse were not
    run on this drawing, nor was `.ci/run`.
 
-The capacitances of attempt 8 by net pair (fF, extracted as above) are s1
+The capacitances of attempt 8 by net pair (fF, `signoff run
+signoff/ta_core.toml`, capacitance only) are s1
 to vss 121.6, s1 to each stage 1 drain 35.5, s2 to vss 61.3, s2 to each
 stage 2 drain 17.8, s3 to vss 35.4 and s3 to each stage 3 drain 8.8 to 9.0.
 A tail finger shorter than 5 um was not drawn: the Metal1 stripes' share
