@@ -89,10 +89,10 @@ OPEN for the bias configuration, whose tail and feed headroom rows are open.
 Each bench's time a corner in that run is in doc/bench_times.md. The
 specification's aim of 30 minutes is not reached yet.
 
-The release has not been run to a verdict on this revision. The core's
-drawing still carries more than the kit's DC current limits, which is listed
-in signoff/pending with the figures of its attempts, together with the rows
-not met and the parts not built yet, which `make check` prints. The model's
-input 1 dB point is held against a tone sweep of the extracted amplifier at
-tt, ss_cold and ff_hot by the model bench (the datasheet, section 6.3); the CI run
-above predates that check.
+The release has not been run to a verdict on this revision. The core is
+drawn so that its bias metal carries its ff_hot current within the kit's DC
+limits, a table that `make layout` checks, and the model's input 1 dB point
+is held against a tone sweep of the extracted amplifier at tt, ss_cold and
+ff_hot by the model bench (the datasheet, section 6.4). The rows not met and
+the parts not built yet are listed in signoff/pending, which `make check`
+prints.
