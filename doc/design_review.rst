@@ -261,8 +261,21 @@ listed in the table below with the runs that cover them now.
        DC limits at ff_hot (the vss rail at the pin 3,380%, the stage 1
        swap neck 920%), and neither DRC nor LVS carries a current rule.
      - fatal
-     - R16_STATE
-     - R16_COVER
+     - The high-current paths run on TopMetal1, and on TopMetal2 where they
+       cross; pair units have wide Metal3 bars with Metal4 where needed, the
+       tails four bands with their stripes strapped. layout/ta_core.py keeps
+       one table of 672 segments (net, layer, width or cuts, ff_hot current),
+       and `make layout` fails and names any segment short of its current;
+       the highest use is 98%. The added wiring on the common sources cost
+       the common-mode rows, which retuned drain-line dampers and a new tail
+       order, with the stage 2 tails beside the mirror input, gave back
+       (failure note 'Drawn core carrying two to thirty times the kit's DC
+       current limit', eight attempts).
+     - The current check of `make layout`, the pytest case that plants a
+       riser drawn at half its width (tests/faults/core_riser_half_width.patch)
+       and sees the check fail, `signoff run signoff/ta_core.toml` (DRC, LVS,
+       extraction), and every row of the amplifier and the crossing on the
+       rewired, extracted core in the CI run of section 4.1 of the datasheet.
    * - R17
      - The error budget reconciles by construction, and the printed
        expression's own error against the ideal ladder, 1.00 to 1.29 dB at
