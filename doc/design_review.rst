@@ -307,7 +307,11 @@ listed in the table below with the runs that cover them now.
 
 The reviewer's readings of that run are taken up as follows.
 
-- The run took 86 minutes against the specification's aim of 30. READING_CI
+- The run took 86 minutes against the specification's aim of 30. With KLU
+  in the transients and sweeps, transients sized to what they read, the
+  model fault aimed at its own test and the compression check folded into
+  the model bench, `.ci/run` on a clean clone of bf45a70 passed in 29.7
+  minutes alone (183 CPU minutes), in the README's section 4.
 - The 6 GHz spread was met by 0.01 dB (drop 1.99 dB against 2), with the
   reference current following the supply. It is still so and is the first
   item of the next work (signoff/pending, review_reference_supply).

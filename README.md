@@ -4,10 +4,47 @@ A fully differential distributed amplifier, delivered as hard IP on IHP SG13G2.
 Three sg13_lv NMOS differential pairs tap an artificial gate line and drain line
 on each side. Towards the load each stage's width, tail current and line
 sections halve (K = 2), so the gate line's section cutoff rises along its
-length while its image impedance stays 50 ohm. A constant-gm reference makes gm
+length while its image impedance stays near 55 ohm. A constant-gm reference makes gm
 track an rppd resistor, rppd resistors terminate both lines, and cap_cmim
 capacitors couple the input and output. The IP gives at least 6 dB of
 differential gain, flat within 1.5 dB from 1 to 12 GHz, from a 1.2 V supply.
+
+The block diagram below shows the p side. The n side mirrors it, and the tails
+and the reference are shared. Tail currents are typical values.
+
+```
+inp -|Cin 10p|- Lg1/2 -+- (Lg1+Lg2)/2 -+- (Lg2+Lg3)/2 -+- Lg3/2 - Rg 50 - vgcm (replica, 20 pF)
+                       g1p             g2p             g3p
+        +----------------------------- ta_core -----------------------------+
+        |  pair 1, 160 um         pair 2, 80 um          pair 3, 40 um      |
+        |  cross-coupled Cgd neutralisation in each pair                    |
+        |  tail 1, 24 mA          tail 2, 12 mA          tail 3, 6 mA       |
+        |  constant-gm reference, start-up branch, enable                   |
+        +-------------------------------------------------------------------+
+                       d1p             d2p             d3p
+vdd - Rd 56 - Ld1/2 ---+- (Ld1+Ld2)/2 -+- (Ld2+Ld3)/2 -+- Ld3/2 -+-|Cout 10p|- outp
+                       pads with common-mode dampers             choke 40 nH - vdd
+```
+
+The main results are given in the table below, rounded from the CI run of
+section 4 (`.ci/run` on a clean clone of bf45a70): the drawn core is
+simulated from its extracted layout, the gate and drain networks and the
+lines from their SPICE netlists. Typical is tt; the worst is over the five
+corners of the datasheet's section 3.
+
+| Figure | Typical | Worst | Limit |
+|---|---|---|---|
+| Differential gain at 2 GHz | 8.7 dB | 7.2 dB (ss_hot) | at least 6 dB |
+| Differential gain at 6 GHz | 8.4 dB | 6.4 dB (ss_hot), 9.7 dB (ff_cold) | at least 6 dB |
+| Gain ripple, 1 to 12 GHz | 0.46 dB | 1.20 dB (ss_cold) | at most 1.5 dB |
+| Input and output match, 1 to 12 GHz | -10.5 and -13.5 dB | -9.4 dB (ff_cold) and -12.3 dB (ss_cold) | at most -7 dB |
+| Noise figure at 6 GHz | 3.8 dB | 5.0 dB (ss_hot) | at most 8 dB |
+| Gain-bandwidth product | 47 GHz | | at least 30 GHz (stretch) |
+| Supply power at 1.2 V | 55.1 mW | | at most 60 mW |
+| Turn-on after enable | 37 to 51 ns | 67 ns (ss_cold) | at most 100 ns |
+| Supply current with enable low | 4.6 uA | 7.3 uA (ff_hot) | at most 50 uA |
+| Input 1 dB point at 6 GHz, transistors | -2.7 dBm | -3.5 dBm (ff_hot, of tt, ss_cold and ff_hot) | |
+| Core area | 157.0 by 124.5 um | | |
 
 The datasheet, [ta_amp: tapered differential distributed amplifier on IHP
 SG13G2](doc/datasheet.md), gives the pins, operating conditions, electrical
@@ -20,6 +57,8 @@ documents are listed in the table below.
 | [Design review of the distributed amplifier](doc/design_review.rst) | review findings, fixes and the runs that cover them |
 | [Error budget of the down-sized line gain](doc/error_budget.md) | the line-gain expression, its ladder check and the loss allocation |
 | [Corner crossings](doc/crossings.md) | the crossings of the specification's ranges, run outside CI |
+| [Current density of the drawn core](doc/core_current.md) | every bias-carrying segment of the core with its current and the kit's limit, written by `make layout` |
+| [Bench run times](doc/bench_times.md) | each bench's time a corner in the CI run of section 4 |
 | Failure notes (doc/failures/) | each design failure met, with its cause and fix |
 
 ## 1. Blocks
@@ -78,21 +117,24 @@ Python packages, which `make` installs from requirements.txt.
 
 ## 4. Status
 
-`.ci/run` on a clean clone of 5307b69, with an empty HOME and run alone,
-passed in 37 minutes (197 CPU minutes on the eight cores, against 86 minutes
-and 417 CPU minutes on 2b63d54): 266 pytest tests passed, `make sim` ran its
-benches at tt, and `signoff run` ended SIGNOFF PASS for the amplifier (23 of
-23 spec items in 22 minutes on the extracted core, the 6 GHz rise 1.27 dB
-and drop 1.99 dB, all
-three planted faults caught), the slow, hot crossing and the core, and SIGNOFF
-OPEN for the bias configuration, whose tail and feed headroom rows are open.
-Each bench's time a corner in that run is in doc/bench_times.md. The
-specification's aim of 30 minutes is not reached yet.
+`.ci/run` on a clean clone of bf45a70, with an empty HOME and run alone,
+passed in 29.7 minutes (`time`: 29 min 42 s, 183 CPU minutes on the eight
+cores, against 37 minutes and 197 CPU minutes on 5307b69): `make sim` ran the
+sparam and noise benches at tt, 298 pytest tests passed, and `signoff run`
+ended SIGNOFF PASS for the amplifier (24 of 24 spec items in 23 minutes on
+the extracted core, the 6 GHz rise 1.28 dB and drop 1.9996 dB, all three
+planted faults caught in 5.5 minutes), the slow, hot crossing and the core
+(DRC, LVS, extraction and its planted LVS fault), and SIGNOFF OPEN for the
+bias configuration, whose tail and feed headroom rows are open. Each bench's
+time a corner in that run is in the Bench run times document. The commits
+after bf45a70 change only README.md, signoff/pending's reasons, doc/ and its
+plots, regenerated from that run.
 
 The release has not been run to a verdict on this revision. The core is
 drawn so that its bias metal carries its ff_hot current within the kit's DC
 limits, a table that `make layout` checks, and the model's input 1 dB point
 is held against a tone sweep of the extracted amplifier at tt, ss_cold and
-ff_hot by the model bench (the datasheet, section 6.4). The rows not met and
-the parts not built yet are listed in signoff/pending, which `make check`
-prints.
+ff_hot by the model bench (the datasheet, section 6.4). The 6 GHz drop is met
+with no margin, and common-mode mu at ff_cold is 1.0025 above 0.5 GHz. The
+rows not met and the parts not built yet are listed in signoff/pending,
+which `make check` prints.

@@ -76,3 +76,13 @@ without the shunt, while the operating point agrees to seven digits. That
 deck drives the gates through voltage-controlled sources, which the
 S-parameter deck has none of; the cause is not found, so the block deck stays
 on the solver whose admittances the model was fitted with.
+
+**Result.** `.ci/run` on a clean clone of bf45a70, alone with an empty HOME,
+passed in 29 min 42 s (183 CPU minutes), with every configuration, row,
+corner, sample count and fault of the runs before it, and the compression
+check and the rewired core added. The amplifier's spec group took 1,380 s and
+its faults 333 s, against 475 s when the model fault reran the model bench at
+every corner. The margin to the 30-minute aim is 18 s; the enable and function
+transients remain the floor (their step limits of 20 and 15 ps are set by a
+stall and by the function post's points a period: at 20 ps the function
+post refuses its one-period windows, 8 points against at least 8 needed).
