@@ -85,4 +85,5 @@ its faults 333 s, against 475 s when the model fault reran the model bench at
 every corner. The margin to the 30-minute aim is 18 s; the enable and function
 transients remain the floor (their step limits of 20 and 15 ps are set by a
 stall and by the function post's points a period: at 20 ps the function
-post refuses its one-period windows, 8 points against at least 8 needed).
+post refuses its one-period windows at tt and ss_hot: "8 points in the window
+2.217e-09 to 2.384e-09 s, at least 8 needed").
