@@ -52,37 +52,36 @@ def parameters(path):
     return records
 
 
+def stage_table(run, corners, columns):
+    """Per-stage table of the fitted parameters named in columns, a row a stage."""
+    rows = ["| Corner | Stage | " + " | ".join(heading for _, heading, _ in columns) + " |",
+            "|---|---|" + "---|" * len(columns)]
+    for corner in corners:
+        for record in parameters(Path(run) / "spec" / "model" / corner / "parameters.csv"):
+            rows.append(f"| {corner} | {record['stage']} | " + " | ".join(
+                f"{float(record[name]) * scale:.4g}" for name, _, scale in columns) + " |")
+    return "\n".join(rows)
+
+
 def model_tables(run):
-    rows = ["| Corner | Stage | " + " | ".join(heading for _, heading, _ in PARAMETERS) + " |",
-            "|---|---|" + "---|" * len(PARAMETERS)]
     compare = ["| Corner | " + " | ".join(f"Transistor {f[:-1]} GHz | Model {f[:-1]} GHz" for f in FREQUENCIES)
                + " | Error (dB) | Input P1dB (dBm) |", "|---|" + "---|" * (2 * len(FREQUENCIES) + 2)]
     for corner in CORNERS:
-        folder = Path(run) / "spec" / "model" / corner
-        for record in parameters(folder / "parameters.csv"):
-            rows.append(f"| {corner} | {record['stage']} | " + " | ".join(
-                f"{float(record[name]) * scale:.4g}" for name, _, scale in PARAMETERS) + " |")
-        values = figures(folder / "command.log")
+        values = figures(Path(run) / "spec" / "model" / corner / "command.log")
         cells = [f"{values[f's21_transistor_{f}_db']:.2f} | {values[f's21_model_{f}_db']:.2f}" for f in FREQUENCIES]
         compare.append(f"| {corner} | " + " | ".join(cells)
                        + f" | {values['s21_error_db']:.2f} | {values['ip1db_dbm']:.1f} |")
-    return "\n".join(rows), "\n".join(compare)
+    return stage_table(run, CORNERS, PARAMETERS), "\n".join(compare)
 
 
 def compression_tables(run):
     """Large-signal parameters, and the model's and transistors' 1 dB points."""
-    rows = ["| Corner | Stage | " + " | ".join(heading for _, heading, _ in LARGE_SIGNAL) + " |",
-            "|---|---|" + "---|" * len(LARGE_SIGNAL)]
     points = ["| Corner | Model (dBm) | Transistors (dBm) | Error (dB) |", "|---|---|---|---|"]
     for corner in COMPRESSION_CORNERS:
-        folder = Path(run) / "spec" / "model" / corner
-        for record in parameters(folder / "parameters.csv"):
-            rows.append(f"| {corner} | {record['stage']} | " + " | ".join(
-                f"{float(record[name]) * scale:.4g}" for name, _, scale in LARGE_SIGNAL) + " |")
-        values = figures(folder / "command.log")
+        values = figures(Path(run) / "spec" / "model" / corner / "command.log")
         points.append(f"| {corner} | {values['ip1db_model_dbm']:.2f} | {values['ip1db_transistor_dbm']:.2f}"
                       f" | {values['ip1db_error_db']:.2f} |")
-    return "\n".join(rows), "\n".join(points)
+    return stage_table(run, COMPRESSION_CORNERS, LARGE_SIGNAL), "\n".join(points)
 
 
 def budget_table(run):
