@@ -349,7 +349,8 @@ decks, to 0.294.
    signoff/taper_amp.toml model --corner tt --samples 0`). The ff_cold
    margin above 0.5 GHz is thin (1.0025). Scd21 over 30 samples, the
    crossing's 30 samples and the transients other than cm_pulse were not
-   run on this drawing, nor was `.ci/run`.
+   run on this drawing before `.ci/run` on bf45a70, which passed every row
+   on it (the datasheet, section 4.1).
 
 The capacitances of attempt 8 by net pair (fF, `signoff run
 signoff/ta_core.toml`, capacitance only) are s1
@@ -359,3 +360,24 @@ A tail finger shorter than 5 um was not drawn: the Metal1 stripes' share
 of the tails does not fall with it, and at 2.5 um the bands as drawn are
 too short for their TopVia1 cuts and drain band current (`make layout`
 fails).
+
+**Source dampers, tried and not built.** Losses on the common sources were
+tried in edited ff_cold sparam decks (KLU, benches/sparam_post.py rerun), and
+every one lowered common-mode mu, as a source follower with capacitance on
+its source predicts. On the four-band drawing, an R-C from each common
+source to vss (R and C scaled by 2 and 1/2 a stage; stage 1 values 5 to
+300 ohm and 0.25 to 5 pF) gave 0.235 (2 pF, no R) to 0.993 (100 ohm, 1 pF)
+against 0.961 without. On attempt 7's drawing, an R-C on s2 alone (10 to
+400 ohm, 0.5 to 5 pF) gave 0.638 to 0.979, and the stage 2 tails' gates
+split from the bias node through 1 to 50 ohm gave 0.979 to 0.886, against
+0.983 without.
+
+**Fault patches.** The taper_amp faults injector_cut and
+neutralisation_own_drain patch layout/ta_core.py as well as the netlists,
+and their layout hunks no longer applied to the rewired script (`patch
+--dry-run`: one hunk failed each), which a fault run reports as a failed
+build, no catch. Both were rewritten against the rewired script (8b1eaeb),
+and with them applied to copies of that commit the rows fail as before:
+differential mu 0.890 at ff_cold and startup_enable 100% at
+tt (`signoff sim` of sparam and startup_enable, extracted core), and in the
+faults group of `.ci/run` on bf45a70.
