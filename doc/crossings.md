@@ -31,9 +31,10 @@ specified Q.
 
 ## 2. Results
 
-Every small-signal, noise and function row held at every crossing. The main
-figures are given in the table below. Power is the bias bench's supply current
-times vdd, and the tail ratio is the worst of the three stages.
+In those runs on 5887e6b every small-signal, noise and function row held at
+every crossing; the common-mode mu row no longer holds at one of them (below).
+The main figures are given in the table below. Power is the bias bench's
+supply current times vdd, and the tail ratio is the worst of the three stages.
 
 | Crossing | Sdd21 2 GHz (dB) | Sdd21 6 GHz (dB) | Ripple (dB) | Gain, 6 GHz tone (dB) | NF (dB) | Power (mW) | Tail margin (mV) | Tail ratio (%) | gm1 rs | Turn-on, tone (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -45,9 +46,11 @@ times vdd, and the tail ratio is the worst of the three stages.
 | ff_cold_res_wcs | 9.73 | 9.01 | 1.01 | 9.14 | 3.12 | 57.8 | 108 | 0.60 | 1.26 | 53 |
 
 Differential mu is above 1 from 10 MHz to 40 GHz at every crossing, 1.22 or
-more above 0.5 GHz. Common-mode mu is above 1 as well, 1.0004 or more, and
-above 0.5 GHz it is 1.020 or more both with 0.3 nH in the vss return (lowest at
-ss_hot_res_bcs) and with an ideal vss (lowest at ss_cold_high_supply).
+more above 0.5 GHz. The common-mode figures of this section are from 5887e6b.
+On the drawn gate and drain networks, common-mode mu with an ideal vss fails at
+ss_cold_high_supply, where it falls below 1 (sparam bench at that crossing on
+the extracted core and networks, outside CI). The case is listed in
+signoff/pending.
 
 Supply power at tt_passives_bcs is 61.7 mW against 60 mW, because the
 constant-gm reference raises every current as the bcs rppd falls to 553 ohm.

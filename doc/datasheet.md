@@ -187,7 +187,8 @@ more above 0.5 GHz in the edited runs of the failure note 'Supply power above
 core was rewired and the gate and drain networks drawn (small-signal, noise
 and function benches on the extracted core, bias on the schematic), are
 reported in the project's Corner crossings document; they have not been run
-since.
+since, and common-mode mu with an ideal vss now falls below 1 at
+ss_cold_high_supply.
 
 ### 4.4 Drawn core
 
