@@ -31,10 +31,10 @@ specified Q.
 
 ## 2. Results
 
-In those runs on 5887e6b every small-signal, noise and function row held at
-every crossing; the common-mode mu row no longer holds at one of them (below).
-The main figures are given in the table below. Power is the bias bench's
-supply current times vdd, and the tail ratio is the worst of the three stages.
+In those runs every small-signal, noise and function row held at every
+crossing. The main figures are given in the table below. Power is the bias
+bench's supply current times vdd, and the tail ratio is the worst of the three
+stages.
 
 | Crossing | Sdd21 2 GHz (dB) | Sdd21 6 GHz (dB) | Ripple (dB) | Gain, 6 GHz tone (dB) | NF (dB) | Power (mW) | Tail margin (mV) | Tail ratio (%) | gm1 rs | Turn-on, tone (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -48,8 +48,8 @@ supply current times vdd, and the tail ratio is the worst of the three stages.
 Differential mu is above 1 from 10 MHz to 40 GHz at every crossing, 1.22 or
 more above 0.5 GHz. The common-mode figures of this section are from 5887e6b.
 On the drawn gate and drain networks, common-mode mu with an ideal vss fails at
-ss_cold_high_supply, where it falls below 1 (sparam bench at that crossing on
-the extracted core and networks, outside CI). The case is listed in
+ss_cold_high_supply, where it falls below 1 (sparam bench of d55dfe0 at that
+crossing, extracted core and networks, outside CI). The case is listed in
 signoff/pending.
 
 Supply power at tt_passives_bcs is 61.7 mW against 60 mW, because the
