@@ -99,7 +99,7 @@ environment in build/venv from requirements.txt on its first run.
 | `make touchstone` | four-port S-parameters of the extracted amplifier at the five corners, in build/touchstone/ |
 | `make crossings` | the benches at the corner crossings of crossings/taper_amp_crossings.toml, outside CI |
 
-`.ci/run` installs what CI needs and calls `make check` on a clean clone; `make sim` is for design work, since the sign-off runs the same benches.
+`.ci/run` installs what CI needs and runs `make sim`, then `make check`, on a clean clone.
 
 ## 3. Tools
 
