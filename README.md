@@ -158,4 +158,5 @@ held against the supply was designed, reviewed and drawn, and gave a 6 GHz
 drop of 1.50 dB, but it broke the common-mode mu at ff_cold and at the slow,
 hot crossing and is not built (the Design review of the distributed
 amplifier, section 4). The rows not met are listed in signoff/pending, which
-`make check` prints: three out of reach and one tool item.
+`make check` prints: three out of reach, one tool item and the common-mode
+mu of the crossing ss_cold_high_supply (the Corner crossings, section 2).
