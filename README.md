@@ -136,6 +136,9 @@ release refused text), README.md and doc/. `.ci/run` on a clean clone of
 d2664af, which holds them, passed as well, in 29.9 minutes (29 min 51 s, 191
 CPU minutes, a pytest run of 50 s beside its first minute), with the same
 verdicts: CI time has less than a minute of margin to the 30 aimed at.
+`.ci/run` on a clean clone of fe2c8a7, which runs `make sim` before `make
+check`, passed in 20.5 minutes (20 min 28 s, 118 CPU minutes, `make sim`
+under one minute) with the same verdicts.
 
 `signoff run CONFIG --release` was run once on every configuration, on the
 clean clone of 87fc7f1 after its CI run, all seven side by side. The verdicts
