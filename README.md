@@ -27,7 +27,7 @@ vdd - Rd 55 - Ld1/2 ---+- (Ld1+Ld2)/2 -+- (Ld2+Ld3)/2 -+- Ld3/2 -+-|Cout 10p|- o
 ```
 
 The main results are given in the table below, rounded from the CI run of
-section 4 (`.ci/run` on a clean clone of 87fc7f1): the core and the gate and
+section 4 (`.ci/run` on a clean clone of 08a7391): the core and the gate and
 drain networks are simulated from their extracted layouts, the lumped lines
 and chokes from their models. Typical is tt; the worst is over the five
 corners of the datasheet's section 3.
@@ -36,8 +36,8 @@ corners of the datasheet's section 3.
 |---|---|---|---|
 | Differential gain at 2 GHz | 8.5 dB | 7.0 dB (ss_hot) | at least 6 dB |
 | Differential gain at 6 GHz | 8.1 dB | 6.2 dB (ss_hot), 9.5 dB (ff_cold) | at least 6 dB; drop 1.94 dB and rise 1.31 dB, each at most 2 dB |
-| Gain ripple, 1 to 12 GHz | 0.70 dB | 1.45 dB (ss_cold) | at most 1.5 dB |
-| Input and output match, 1 to 12 GHz | -10.5 and -10.8 dB | -9.5 dB (ff_cold) and -10.0 dB (ss_cold) | at most -7 dB |
+| Gain ripple, 1 to 12 GHz | 0.69 dB | 1.44 dB (ss_cold) | at most 1.5 dB |
+| Input and output match, 1 to 12 GHz | -10.5 and -10.8 dB | -9.5 dB (ff_cold) and -10.1 dB (ss_cold) | at most -7 dB |
 | Noise figure at 6 GHz | 3.8 dB | 5.1 dB (ss_hot) | at most 8 dB |
 | Gain-bandwidth product | 45 GHz | | at least 30 GHz (stretch) |
 | Supply power at 1.2 V | 52.6 mW | 59.0 mW (tt devices, bcs passives) | at most 60 mW |
@@ -138,7 +138,13 @@ CPU minutes, a pytest run of 50 s beside its first minute), with the same
 verdicts: CI time has less than a minute of margin to the 30 aimed at.
 `.ci/run` on a clean clone of fe2c8a7, which runs `make sim` before `make
 check`, passed in 20.5 minutes (20 min 28 s, 118 CPU minutes, `make sim`
-under one minute) with the same verdicts.
+under one minute) with the same verdicts. `.ci/run` on a clean clone of
+08a7391, which sets the drain network's Metal4 pin straps 0.30 um from its
+termination heads (the datasheet, section 4.5), passed in 30.0 minutes (29
+min 58 s, 179 CPU minutes, `make check` 28 minutes), 2 s inside the 30 aimed
+at, with the same verdicts: 299 pytest tests passed, the amplifier 24 of 24
+spec items and 3 of 3 faults, the rise 1.31 dB and the drop 1.94 dB. The
+results table above is rounded from that run.
 
 `signoff run CONFIG --release` was run once on every configuration, on the
 clean clone of 87fc7f1 after its CI run, all seven side by side. The verdicts
@@ -154,12 +160,25 @@ are given in the table below.
 | signoff/ta_gate_net.toml | SIGNOFF PASS |
 | signoff/ta_drain_net.toml | SIGNOFF PASS |
 
-All five blocks are drawn and DRC and LVS clean, and the amplifier's rows run
-on their extractions; the lines and chokes stay lumped models, and the wires
-between the blocks estimated loads (the datasheet, section 4.5). A reference
-held against the supply was designed, reviewed and drawn, and gave a 6 GHz
-drop of 1.50 dB, but it broke the common-mode mu at ff_cold and at the slow,
-hot crossing and is not built (the Design review of the distributed
-amplifier, section 4). The rows not met are listed in signoff/pending, which
-`make check` prints: three out of reach, one tool item and the common-mode
-mu of the crossing ss_cold_high_supply (the Corner crossings, section 2).
+All five blocks are drawn, LVS clean and DRC clean by the kit's deck as
+`signoff run` runs it (section 5 says what that deck leaves out), and the
+amplifier's rows run on their extractions; the lines and chokes stay lumped
+models, and the wires between the blocks estimated loads (the datasheet,
+section 4.5). A reference held against the supply was designed, reviewed and
+drawn, and gave a 6 GHz drop of 1.50 dB, but it broke the common-mode mu at
+ff_cold and at the slow, hot crossing and is not built (the Design review
+of the distributed amplifier, section 4). The rows not met are listed in
+signoff/pending, which `make check` prints: three out of reach, one tool item
+and the common-mode mu of the crossing ss_cold_high_supply (the Corner
+crossings, section 2).
+
+## 5. Known issues
+
+The kit's DRC deck, as `signoff run` runs it, checks the rule Mn.e (at least
+0.24 um beside a line wider than 0.39 um, over a run of more than 1.0 um) as
+the separation of a metal from its own wide part. That separation reports
+nothing when both lines are wider than 0.39 um, so a DRC pass says nothing of
+Mn.e between two wide lines. A KLayout space check with projection (space
+under 0.24 um over a run of more than 1.0 um) of Metal1 to Metal5 of the
+three blocks drawn by 08a7391 found no such place. It was run once, outside
+CI, and is not part of it.

@@ -98,7 +98,8 @@ compression row comes from the model alone, and the row below it holds the
 model's 1 dB point against a tone sweep of the extracted amplifier (section
 6.4). Typical is tt. The worst value is over the five corners and, for
 Scd21, over 30 fixed-seed mismatch samples at tt. The specification's rows
-come first, then the project's own rows.
+come first, then the project's own rows. The drain network drawn since
+08a7391 moves a few of them in their last digit (section 4.5).
 
 | Row | Limit | Typical | Worst | Where | Unit | Status |
 |---|---|---|---|---|---|---|
@@ -259,6 +260,27 @@ drawing took the fast, cold common-mode mu to 0.973 (failure note
 network took 0.01 dB from the 6 GHz drop, which the lengthened rs and the
 lower dampers of section 4.1 gave back (failure note 'Sdd21 drop at 6 GHz
 over 2 dB with the drawn drain network').
+
+The drain network's stage 2 and 3 pin straps (Metal4, 0.6 um wide) stand
+0.30 um from the reverse terminations' head stacks and from each other, as
+the kit's rule M4.e asks beside a line wider than 0.39 um; they have been so
+since 08a7391, and the figures of this datasheet come from the drawing of
+87fc7f1. `.ci/run` on a clean clone of 08a7391 reads every row of sections
+4.1 and 4.5 as printed except those in the table below, and moves the model
+tables of section 6 by at most 0.01 in their last digit.
+
+| Figure | Run on 87fc7f1 | Run on 08a7391 |
+|---|---|---|
+| Gain ripple, typical and worst (ss_cold) | 0.70 and 1.45 dB | 0.69 and 1.44 dB |
+| Highest S22, typical and worst (ss_cold) | -10.78 and -10.04 dB | -10.83 and -10.08 dB |
+| Gain-bandwidth product at tt | 45.0 GHz | 45.1 GHz |
+| Input 1 dB compression from the model, tt | -3.147 dBm | -3.148 dBm |
+| Common-mode pulse peak, typical and worst (ff_cold) | 0.207 and 0.275 | 0.208 and 0.276 |
+| Model 1 dB point against the transistors, worst (ss_cold) | 0.75 dB | 0.74 dB |
+| Lowest differential mu above 0.5 GHz | 1.175 | 1.173 (ss_cold) |
+| Lowest common-mode mu above 0.5 GHz, ideal vss | 1.025 (ff_cold) | 1.023 (ff_cold) |
+| Lowest common-mode mu above 0.5 GHz, 0.3 nH in the vss return | 1.040 | 1.039 (ss_cold) |
+| Drain network's extracted wiring | 727 fF | 728 fF |
 
 What stays estimated lies between the blocks and outside them, as
 `cparasitic` loads in cells/ta_amp.spice: 10 fF on each line tap, line end and
