@@ -77,7 +77,9 @@ MIDDLE_LINE = 2.2                      # midpoint to damper, TopMetal1 half widt
 PAD_RIM     = 1.6                      # pads' bottom plates beyond the MIM
 PAD_X       = {1: 13.0, 2: 26.0, 3: 39.5}   # pad MIM west edges
 DAMPER_X    = {1: 22.6, 2: 34.0, 3: 46.0}   # dampers, 0.92 um west of the middle head
-STRAP_Y     = {1: (7.0, 9.0), 2: (3.17, 3.77), 3: (4.07, 4.67)}  # pin straps, 0.3 um apart on Metal4
+STRAP_Y     = {1: (7.0, 9.0)}          # stage 1 pin strap, Metal5
+STRAP_WIDTH = 0.6                      # stage 2 and 3 pin straps, Metal4
+STRAP_SPACE = 0.3                      # kit rule M4.e: 0.24 beside a line over 0.39 wide
 TIE_X       = 54.0
 DAMP_X      = 96.8
 OUTPUT_X    = (40.0, 53.0)             # output pin on the coupling plates
@@ -262,7 +264,13 @@ for stage in (1, 2, 3):
     stack(body_end + 0.13, -half + 0.02, body_end + 0.9, half - 0.02, 1, 2)
 
 # pin straps from the bottom plates: stage 1 on Metal5 above the line pad,
-# stages 2 and 3 on Metal4 under the pads west of them
+# stages 2 and 3 on Metal4 under the pads west of them, between the
+# terminations' vdd and line heads
+low = vdd_head[1] + STRAP_SPACE
+for stage in (2, 3):
+    STRAP_Y[stage] = (low, low + STRAP_WIDTH)
+    low += STRAP_WIDTH + STRAP_SPACE
+assert line_head[0] - STRAP_Y[3][1] >= STRAP_SPACE, "pin straps crowd the line head"
 for side in (1, -1):
     suffix = "p" if side > 0 else "n"
     low, high = STRAP_Y[1]

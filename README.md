@@ -139,8 +139,8 @@ verdicts: CI time has less than a minute of margin to the 30 aimed at.
 `.ci/run` on a clean clone of fe2c8a7, which runs `make sim` before `make
 check`, passed in 20.5 minutes (20 min 28 s, 118 CPU minutes, `make sim`
 under one minute) with the same verdicts. `.ci/run` on a clean clone of
-08a7391, which sets the drain network's Metal4 pin straps 0.30 um from its
-termination heads (the datasheet, section 4.5), passed in 30.0 minutes (29
+08a7391, which moves the drain network's Metal4 pin straps (the datasheet,
+section 4.5), passed in 30.0 minutes (29
 min 58 s, 179 CPU minutes, `make check` 28 minutes), 2 s inside the 30 aimed
 at, with the same verdicts: 299 pytest tests passed, the amplifier 24 of 24
 spec items and 3 of 3 faults, the rise 1.31 dB and the drop 1.94 dB. The

@@ -265,9 +265,11 @@ The drain network's stage 2 and 3 pin straps (Metal4, 0.6 um wide) stand
 0.30 um from the reverse terminations' head stacks and from each other, as
 the kit's rule M4.e asks beside a line wider than 0.39 um; they have been so
 since 08a7391, and the figures of this datasheet come from the drawing of
-87fc7f1. `.ci/run` on a clean clone of 08a7391 reads every row of sections
-4.1 and 4.5 as printed except those in the table below, and moves the model
-tables of section 6 by at most 0.01 in their last digit.
+87fc7f1. `.ci/run` on a clean clone of 08a7391, on the extracted blocks as
+in section 4.1, reads every row of sections 4.1 and 4.5 as printed except
+those in the table below, and moves the model tables of section 6 by at most
+0.01 in their last digit (failure note 'Drain network pin straps short of
+the Metal4 spacing').
 
 | Figure | Run on 87fc7f1 | Run on 08a7391 |
 |---|---|---|
