@@ -144,7 +144,11 @@ section 4.5), passed in 30.0 minutes (29
 min 58 s, 179 CPU minutes, `make check` 28 minutes), 2 s inside the 30 aimed
 at, with the same verdicts: 299 pytest tests passed, the amplifier 24 of 24
 spec items and 3 of 3 faults, the rise 1.31 dB and the drop 1.94 dB. The
-results table above is rounded from that run.
+results table above is rounded from that run. `.ci/run` on a clean clone of
+a5e6f75, whose drawing is the same, passed with the same verdicts and
+figures in 33.9 minutes (33 min 55 s, 196 CPU minutes), over the 30 aimed
+at: the same work took 9% more CPU time than on 08a7391, so CI time has no
+margin to the 30 minutes.
 
 `signoff run CONFIG --release` was run once on every configuration, on the
 clean clone of 87fc7f1 after its CI run, all seven side by side. The verdicts
